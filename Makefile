@@ -10,9 +10,16 @@ PYTHON         ?= python3
 RTL      := rtl/tdc_cosim.sv rtl/tdc_logic.sv
 COSIM    := build/cosim/tdc_cosim.so
 
-.PHONY: all cosim test tdc counter ccro signoff clean
+.PHONY: all setup cosim test tdc counter ccro signoff clean
 
 all: cosim
+
+# ---------------------------------------------------------------- set-up
+setup:
+	@$(PYTHON) -c 'import numpy' 2> /dev/null || $(PYTHON) -m pip install --quiet numpy
+	@for tool in ngspice verilator signoff; do \
+	  command -v $$tool > /dev/null || { echo "$$tool is not installed"; exit 1; }; \
+	done
 
 # ---------------------------------------------------------------- logic for d_cosim
 # vlnggen names its library after the first .v file and finds none among
@@ -31,20 +38,20 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # ---------------------------------------------------------------- tests
-test: cosim
+test: setup cosim
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # ---------------------------------------------------------------- benches
-tdc: cosim
+tdc: setup cosim
 	signoff sim $(SIGNOFF_CONFIG) tdc --corner $(CORNER) -j $(JOBS)
 
-ccro:
+ccro: setup
 	signoff sim $(SIGNOFF_CONFIG) ccro --corner $(CORNER) --samples 0 -j $(JOBS)
 
-counter:
+counter: setup
 	signoff sim $(SIGNOFF_CONFIG) counter --corner $(CORNER) --at trim_code=0,1,2,3,4,5,6,7 -j $(JOBS)
 
-signoff: cosim
+signoff: setup cosim
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:

@@ -18,6 +18,11 @@ BLOCK_STOP = 12e-9
 WHOLE_STOP = 70e-9
 WORD_BITS  = 25
 
+# The print step is also ngspice's largest time step. At 5 ps the CCRO
+# period reads 0.45 % above a 1 ps run and each run is about three times
+# faster; every figure is taken against the same run's own LSB.
+STEP = 5e-12
+
 COSIM = os.path.join(ROOT, "build", "cosim", "tdc_cosim.so")
 INCLUDES = ["circuits/wire_loads.spice", "circuits/sample_bank.spice", "circuits/tdc_core.spice"]
 
@@ -60,9 +65,9 @@ def core_lines(env, code, starts, stops):
         f'.include "{env["netlist"]}"',
         *[f'.include "{os.path.join(ROOT, name)}"' for name in INCLUDES],
         "",
-        "* supplies",
-        "vddo vddo 0 {vdd}",
-        "vdda vdda 0 {vdd}",
+        "* supplies from zero, so the operating point is the trivial one",
+        "vddo vddo 0 pwl(0 0 100p {vdd})",
+        "vdda vdda 0 pwl(0 0 100p {vdd})",
         "",
         "* enable, trim and edges through real source impedances",
         f"ven en_source 0 pwl(0 0 0.2n 0 0.25n {vdd})",
@@ -108,7 +113,7 @@ def block_run(env, code):
     lines = core_lines(env, code, [9e-9], [10e-9])
     probes = " ".join(f"v(xcore.{node})" for node in BLOCK_NODES)
     lines += [
-        f".tran 1p {BLOCK_STOP:.6g}",
+        f".tran {STEP:.6g} {BLOCK_STOP:.6g}",
         ".control",
         f"save {probes}",
         "run",
@@ -174,7 +179,7 @@ def whole_run(env, code, starts, stops):
     ]
     probes = ["v(xcore.n_r0_s0)", "v(valid)", *[f"v(code{bit})" for bit in range(tdc.CODE_BITS)], "i(vddo)", "i(vdda)"]
     lines += [
-        f".tran 1p {WHOLE_STOP:.6g}",
+        f".tran {STEP:.6g} {WHOLE_STOP:.6g}",
         ".control",
         "save " + " ".join(probes),
         "run",

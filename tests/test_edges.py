@@ -2,13 +2,12 @@
 # test_edges.py  wrdata reader and crossing times
 # ----------------------------------------------------------------------------
 
-import os
-import tempfile
 import unittest
 
 import numpy as np
 
 from measure.edges import MeasureError, crossings, read_wrdata, value_at
+from tests.scratch import temporary_file
 
 
 class Crossings(unittest.TestCase):
@@ -36,11 +35,7 @@ class Crossings(unittest.TestCase):
 class Reader(unittest.TestCase):
 
     def write(self, text):
-        handle, path = tempfile.mkstemp()
-        os.write(handle, text.encode())
-        os.close(handle)
-        self.addCleanup(os.remove, path)
-        return path
+        return temporary_file(self, text)
 
     def test_two_vectors(self):
         path = self.write("0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n")

@@ -1,0 +1,55 @@
+* ----------------------------------------------------------------------------
+* sampler.spice  gated StrongARM sampling flip-flop
+* ----------------------------------------------------------------------------
+
+* The input stage and its complementary copy are both NAND gates with win,
+* so while win is low both StrongARM inputs are parked high and d only moves
+* gates whose drains sit at a rail. Parking both inputs high also means that
+* the closing window never pushes an undecided StrongARM either way, because
+* it regenerates from its own imbalance with both input devices fully on.
+.subckt sampler d win clk q vdda vssa
+
+* ---------------------------------------------------------------- gated input
+xin_pd   sense_p d       vdda    vdda sg13_lv_pmos w=0.45u l=0.13u  $ d gate under 1.5 fF, sets the rise
+xin_pw   sense_p win     vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ only parks sense_p
+xin_nw   sense_p win     stack   vssa sg13_lv_nmos w=1.2u  l=0.13u  $ wide, so xin_nd alone sets the fall
+xin_nd   stack   d       vssa    vssa sg13_lv_nmos w=0.25u l=0.13u  $ d gate under 1.5 fF, balances xin_pd
+
+* The win device sits next to sense_p so that stack stays at vssa while win
+* is low and d moves no charge onto the sense node.
+
+* ---------------------------------------------------------------- complementary copy
+* The nmos input pair is nearly off below 0.6 V, so sense_n is made to rise
+* early (strong pmos, weak stack) and the crossing stays well above mid-rail.
+xcp_p    sense_n sense_p vdda    vdda sg13_lv_pmos w=2.0u  l=0.13u  $ fast rise, switches high on sense_p
+xcp_pw   sense_n win     vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ only parks sense_n
+xcp_nw   sense_n win     cstack  vssa sg13_lv_nmos w=0.6u  l=0.13u  $ weak stack keeps the glitch small when win opens
+xcp_n    cstack  sense_p vssa    vssa sg13_lv_nmos w=0.3u  l=0.13u  $ weak stack keeps the glitch small when win opens
+
+* ---------------------------------------------------------------- strongarm
+xsa_tail tail    clk     vssa    vssa sg13_lv_nmos w=2.0u  l=0.13u  $ 3u gave the same decision, more clk load
+xsa_inp  drain_p sense_p tail    vssa sg13_lv_nmos w=0.8u  l=0.13u  $ limited by the drive of the gated input
+xsa_inn  drain_n sense_n tail    vssa sg13_lv_nmos w=0.8u  l=0.13u  $ matches xsa_inp
+xsa_lnp  out_p   out_n   drain_p vssa sg13_lv_nmos w=1.0u  l=0.13u  $ wider only adds load on the outputs
+xsa_lnn  out_n   out_p   drain_n vssa sg13_lv_nmos w=1.0u  l=0.13u  $ matches xsa_lnp
+xsa_lpp  out_p   out_n   vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u  $ restores the losing output
+xsa_lpn  out_n   out_p   vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u  $ matches xsa_lpp
+
+* precharge
+xsa_rop  out_p   clk     vdda    vdda sg13_lv_pmos w=0.4u  l=0.13u  $ resets within the low phase
+xsa_ron  out_n   clk     vdda    vdda sg13_lv_pmos w=0.4u  l=0.13u  $ resets within the low phase
+xsa_rdp  drain_p clk     vdda    vdda sg13_lv_pmos w=0.2u  l=0.13u  $ clears the last decision from the drains
+xsa_rdn  drain_n clk     vdda    vdda sg13_lv_pmos w=0.2u  l=0.13u  $ clears the last decision from the drains
+
+* ---------------------------------------------------------------- sr latch
+* out_p falls for a low d and out_n for a high d. Both gates are sized alike
+* because unequal loads on out_p and out_n shift the decision instant.
+xla_p1   q       out_n   vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ rise of q into 2 fF of logic input
+xla_p2   q       qb      vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ holds q high
+xla_n1   q       out_n   la_q    vssa sg13_lv_nmos w=0.6u  l=0.13u  $ 2-stack, weaker than xla_p1
+xla_n2   la_q    qb      vssa    vssa sg13_lv_nmos w=0.6u  l=0.13u  $ 2-stack, weaker than xla_p1
+xla_p3   qb      out_p   vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ mirrors xla_p1
+xla_p4   qb      q       vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ mirrors xla_p2
+xla_n3   qb      out_p   la_qb   vssa sg13_lv_nmos w=0.6u  l=0.13u  $ mirrors xla_n1
+xla_n4   la_qb   q       vssa    vssa sg13_lv_nmos w=0.6u  l=0.13u  $ mirrors xla_n2
+.ends sampler

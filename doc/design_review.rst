@@ -1,0 +1,159 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings against the ridtdc plan and their cover
+.. ---------------------------------------------------------------------------
+
+==============================
+ridtdc design review findings
+==============================
+
+1. Scope
+========
+
+The plan of ridtdc was reviewed against its specification by working
+concrete cases through it, with no simulation. Each finding below was
+accepted and the plan was fixed. The table names the test or run that
+covers each finding, or the later part that will cover it. A case marked
+*pending* has no covering run yet and stands in the pending list.
+
+2. Findings of the first review
+===============================
+
+The first review found ten faults, R1 to R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With one bank sampling twice, the start word's counter B bits settle
+       about 530 ps after start at slow_hot, after the stop edge of a
+       0.5 ns interval, so codes with a start phase below 15 were off by
+       30 LSB.
+     - Breaks the intervals row
+     - The bank has a start half and a stop half (15 CCRO taps, 5 counter A
+       and 5 counter B samplers each). Both words stay static until the next
+       conversion and the logic reads them on clk alone.
+     - tdc bench with the 0.5 ns interval and start phases a quarter period
+       apart (conversion_typical now, intervals at every corner); the flow's
+       bank input constraints are *pending*.
+   * - R2
+     - A minimum tap buffer through three transmission gates into five TSPC
+       clocks has an edge of about 750 ps against a 180 ps half period.
+     - Breaks the counter
+     - Two-stage tap buffer on every node, small tree gates, and a re-driver
+       sized for the counter clock, with a cnt_clk edge of at most 0.15 T.
+     - counter bench (``make counter``) at all 8 codes at typical: cnt_clk
+       edge, tau_c and 100 states in order.
+   * - R3
+     - A 50 ns run could not hold four codes, and a 10 ns repeat at one
+       CCRO phase let a worst error over fewer codes pass.
+     - Lets the conversion rows pass without the function
+     - A 70 ns run and a reader that fails unless it reads four valid
+       codes. Each start is moved later by less than one CCRO period so
+       that the four fall a quarter period apart in the ring's phase, with
+       the period taken from the same corner's block run. A fixed step of
+       150 ps aliases whenever 10.15 ns is close to a whole number of
+       periods (T = 350 ps, for one).
+     - Unit test of the tdc reader with three valid codes, and the printed
+       valid_codes of every tdc run.
+   * - R4
+     - Ring delays scale by 1.61 to 1.65 at slow, so a 400 ps typical
+       period reaches 652 to 660 ps at slow_hot.
+     - Risks the lsb row
+     - T at most 360 ps typical on the schematic and 380 ps extracted, at
+       most 630 ps extracted at slow_hot.
+     - ccro bench at every corner (lsb row); the extracted run is
+       *pending* with the layout.
+   * - R5
+     - valid described the period after the code's, and a missing start
+       gave a code of about 150 LSB flagged valid.
+     - Breaks the function at the port
+     - valid is pipelined with the code and needs exactly one start and one
+       stop in the period, from Gray event counters read at clk.
+     - tdc bench (four valid codes); the logic bench cases with a missing
+       start, a missing stop, a doubled stop and an en toggle are *pending*.
+   * - R6
+     - At tau = 0.35 T the tau_c window held three trim steps, and tau_c/T
+       drifts by up to 1 LSB at slow.
+     - Risks the intervals row
+     - tau = 0.40 T from chains of the CCRO's own inverter; the trim breaks
+       ties toward the smaller tau_c.
+     - tdc bench prints tau_c - m and tau - m - tau_c at every corner; the
+       trim tie rule is *pending* with the trim script.
+   * - R7
+     - About 10 fF on each node needs main inverters of about four units,
+       giving up to 4.5 mW in all.
+     - Risks the power row
+     - CCRO budget 2.2 mW, total 3.5 mW, small fixed loads, separate vddo.
+     - ccro bench prints the vddo current; tdc bench power row.
+   * - R8
+     - Kind models runs no DRC, LVS or extraction, so the drawn core had
+       no check.
+     - Breaks a requirement of the sign-off check
+     - The drawn core gets its layout key and a configuration of kind
+       analog of its own.
+     - *pending* with the CCRO layout.
+   * - R9
+     - Planted faults that rerun long rows push CI past its target.
+     - Risks the CI target
+     - Faults aim at short rows, and the tdc bench sets ``minutes``.
+     - README records each bench's CPU time from one run.
+   * - R10
+     - With sub-LSB steps, quantization alone reaches 1 LSB, so the trim's
+       1 LSB test rejected every code.
+     - Breaks the trim
+     - Steps of 1 LSB, judged after removing each code's median offset.
+     - *pending* with the trim script and its tests.
+
+3. Findings of the second review
+================================
+
+The second review read the plan and the specification again. Its three
+cases were worked on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A code-density test with random start phase and interval averages
+       tap errors: one tap 0.9 LSB late moves the density of any code by
+       only about 0.05 LSB, so the dnl row and the tap-load fault it is
+       meant to catch pass.
+     - Hides the dnl and inl rows
+     - DNL and INL are computed from code densities at fixed start phases,
+       and from the 30-bin CCRO phase histogram of each half, and the worst
+       is reported.
+     - *pending* with the model bench.
+   * - S2
+     - Sampler threshold and offset move each bin edge (rising edges late,
+       falling edges early), which no spacing or DNL figure sees.
+     - Hides a DNL of about 0.6 LSB
+     - A sampler block run under mismatch at every corner, with real CCRO
+       edges, gives each sampler's rising and falling decision shift, which
+       the model adds to its tap times for both halves.
+     - Single-sampler runs on a CCRO-like edge, nominal devices, give a
+       shift of the rising against the falling decision of 0.8 ps at
+       typical, 9.7 ps at slow_hot and -9.2 ps at fast_cold (about
+       1.2 LSB), so the case holds at the corners. The mismatch run and the
+       model's use of it are *pending*.
+   * - S3
+     - A mask of only the clk period in which en rose passes codes from a
+       CCRO that has run 0.7 ns.
+     - Passes codes from an unlocked ring
+     - Every conversion up to the end of the first whole clk period after
+       en rises is masked (en must be high at the register edge and the two
+       before it). The bench starts its first conversion at 16 ns and runs
+       70 ns.
+     - tdc bench (the first conversion after the mask is valid); the logic
+       bench case with en rising just before a clk edge is *pending*.
