@@ -48,7 +48,8 @@ The first review found ten faults, R1 to R10.
      - Two-stage tap buffer on every node, small tree gates, and a re-driver
        sized for the counter clock, with a cnt_clk edge of at most 0.15 T.
      - counter bench (``make counter``) at all 8 codes at typical: cnt_clk
-       edge, tau_c and 100 states in order.
+       edge, tau_c and 100 states in order. The other corners are
+       *pending* with the corners.
    * - R3
      - A 50 ns run could not hold four codes, and a 10 ns repeat at one
        CCRO phase let a worst error over fewer codes pass.
@@ -68,7 +69,9 @@ The first review found ten faults, R1 to R10.
      - T at most 360 ps typical on the schematic and 380 ps extracted, at
        most 630 ps extracted at slow_hot.
      - ccro bench at every corner (lsb row); the extracted run is
-       *pending* with the layout.
+       *pending* with the layout. The schematic period at typical is
+       368 ps in the ccro bench, 8 ps over this budget since the reset
+       nmos grew to 4 um (see the design failures).
    * - R5
      - valid described the period after the code's, and a missing start
        gave a code of about 150 LSB flagged valid.
@@ -102,7 +105,9 @@ The first review found ten faults, R1 to R10.
      - Planted faults that rerun long rows push CI past its target.
      - Risks the CI target
      - Faults aim at short rows, and the tdc bench sets ``minutes``.
-     - README records each bench's CPU time from one run.
+     - README records each bench's CPU time. The tdc bench took 39 minutes
+       at typical against a 20-minute budget, so ``minutes`` is 60, not
+       the planned 40.
    * - R10
      - With sub-LSB steps, quantization alone reaches 1 LSB, so the trim's
        1 LSB test rejected every code.

@@ -71,11 +71,14 @@ samples and 507 ps in one. The 507 ps sample ran in the other mode
 (rings 120 degrees apart), which is also stable. The reset pair (1 um pmos,
 0.5 um nmos) lost to the 3.2 um and 1.6 um main inverter, so the rings sat
 near mid-rail at the operating point and started from solver noise before
-en rose, and the mode was left to chance. Every node now carries a 2 um
-reset nmos, and three nodes, one in each ring, are held low (a held-high
-node would need a pmos reset wider than the main nmos on every node). The
-rings are then still before en and lock into the intended mode within
-1 ns at typical in the nominal run and two mismatch samples.
+en rose, and the mode was left to chance. Every node now carries a reset
+nmos, and three nodes, one in each ring, are held low (a held-high node
+would need a pmos reset wider than the main nmos on every node). With a
+2 um reset the rings were still before en and locked into the intended
+mode within 1 ns at typical, slow_hot and slow_cold, but at fast_cold the
+held nodes sat at 0.3 to 0.6 V against the stronger pmos, ring 2 ran
+before en, and the CCRO came up in the other mode. The reset nmos is now
+4 um.
 
 8. Tap spacing reported for a ring in the wrong order
 =====================================================
@@ -148,3 +151,34 @@ and 158 ps. The words are read at the next clk edge, nanoseconds later,
 so conversions are not affected, but the stop word settles about 0.7 ns
 after stop at slow_hot rather than the 0.6 ns of the timing budget. The
 budget is left open until the corners are closed.
+
+16. No operating point at slow_cold
+===================================
+
+At slow_cold the operating point of the ccro bench failed (gmin and source
+stepping both failed), so the transient started from an undefined state
+and ran four times slower. Every sampler's SR latch is bistable, and with
+the supplies up Newton found no solution. The benches now raise both
+supplies from zero in 100 ps before en rises, so the operating point is the
+trivial one, and the run at slow_cold took 3.5 minutes like the others.
+
+17. Counter stopped at slow_cold (open)
+=======================================
+
+In the tdc bench's block run at slow_cold the counter bits never rose
+above 0.37 V, so the bench stopped without a code. The CCRO ran at its
+slow_cold period and the strobes rose once each. The cause has not been
+looked into; the corners are not closed yet and the intervals row stays
+open.
+
+18. Tap spacing out of range in one slow_cold sample (open)
+===========================================================
+
+In mismatch sample 8 at slow_cold the adjacent tap spacing spans 0.49 to
+1.51 LSB and the rings do not settle into the intended order within the
+20 ns run. The other samples run at slow_hot and slow_cold lie within 0.55
+to 1.48 LSB. The
+nominal spacings already alternate between about 0.87 and 1.13 LSB at every
+corner, because each node's duty cycle is slightly above 50 %, which uses
+a quarter of the margin before mismatch. Rebalancing the main inverter and
+a larger device area are left for the corner work.
