@@ -238,6 +238,7 @@ def main():
     for index, ((value, flag), interval) in enumerate(zip(readings, tdc.INTERVALS)):
         print(f"conversion {index}: start {starts[index] * 1e9:.4f} ns, interval {interval * 1e9:.4f} ns, "
               f"code {value}, valid {int(flag)}, ideal {interval / lsb:.3f}")
+        print(f"code{index} = {value}")
     errors = tdc.conversion_errors(readings, tdc.INTERVALS, lsb)
     for index, error in enumerate(errors):
         print(f"error{index}_lsb = {error:.3f}")

@@ -177,8 +177,7 @@ open.
 In mismatch sample 8 at slow_cold the adjacent tap spacing spans 0.49 to
 1.51 LSB and the rings do not settle into the intended order within the
 20 ns run. The other samples run at slow_hot and slow_cold lie within 0.55
-to 1.48 LSB. The
-nominal spacings already alternate between about 0.87 and 1.13 LSB at every
+to 1.48 LSB. The nominal spacings already alternate between about 0.87 and 1.13 LSB at every
 corner, because each node's duty cycle is slightly above 50 %, which uses
 a quarter of the margin before mismatch. Rebalancing the main inverter and
 a larger device area are left for the corner work.
