@@ -102,7 +102,20 @@ and fails on anything but PASS or OPEN.
 Each bench's CPU time at one corner is recorded below against the plan's
 budget for a run.
 
-CPU_TABLE
+| Bench | Budget a run | Typical | fast_cold |
+|---|---|---|---|
+| ccro (20 ns deck with its loads) | 90 s | 174 s | 180 s |
+| tdc (12 ns block run, then 70 ns whole circuit) | 20 min | 39.4 min | over 40 min |
+| counter (42 ns, one trim code) | not budgeted | about 10 min | not run |
+
+The times are wall-clock times of `signoff sim` runs on one core each,
+taken while five to seven other simulations shared the machine's eight
+cores, so a quiet machine will be faster. The ccro figures are of the final
+CCRO. The tdc figure at typical is of the run with the earlier 2 µm CCRO
+reset, and the fast_cold run was stopped by the 40-minute time-out that the
+bench then had. Because the whole-circuit run is about twice its budget,
+the tdc bench now allows 60 minutes. The time of the whole CI run is given
+in section 2's note below the table.
 
 ## 5. Open items
 
