@@ -87,13 +87,17 @@ The first review found ten faults, R1 to R10.
      - tau = 0.40 T from chains of the CCRO's own inverter; the trim breaks
        ties toward the smaller tau_c.
      - tdc bench prints tau_c - m and tau - m - tau_c at every corner; the
-       trim tie rule is *pending* with the trim script.
+       trim tie rule is *pending* with the trim script. In the CI run tau
+       is 0.372 T at typical and 0.367 T at slow_hot, because the CCRO
+       slowed when its reset grew, and tau - m - tau_c is -0.13 LSB at
+       slow_cold; both are left for the corner work.
    * - R7
      - About 10 fF on each node needs main inverters of about four units,
        giving up to 4.5 mW in all.
      - Risks the power row
      - CCRO budget 2.2 mW, total 3.5 mW, small fixed loads, separate vddo.
-     - ccro bench prints the vddo current; tdc bench power row.
+     - ccro bench prints the vddo current (1.48 mA, 1.77 mW at typical);
+       tdc bench power row (2.99 mW at typical).
    * - R8
      - Kind models runs no DRC, LVS or extraction, so the drawn core had
        no check.

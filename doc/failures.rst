@@ -162,22 +162,26 @@ the supplies up Newton found no solution. The benches now raise both
 supplies from zero in 100 ps before en rises, so the operating point is the
 trivial one, and the run at slow_cold took 3.5 minutes like the others.
 
-17. Counter stopped at slow_cold (open)
-=======================================
+17. Counter stopped at slow_cold, then late there (open)
+========================================================
 
-In the tdc bench's block run at slow_cold the counter bits never rose
-above 0.37 V, so the bench stopped without a code. The CCRO ran at its
-slow_cold period and the strobes rose once each. The cause has not been
-looked into; the corners are not closed yet and the intervals row stays
-open.
+In the first tdc run at slow_cold, with the 2 um CCRO reset and the
+supplies up at the operating point, the counter bits never rose above
+0.37 V and the bench stopped without a code. After the supply ramp and the
+4 um reset the counter counts at slow_cold, but its delay spreads from 5.3
+to 9.1 LSB over the five bits, so tau - m - tau_c is -0.13 LSB. The four
+conversions of that run were still correct. The cause of the first failure
+and of the spread has not been looked into, and the counter-delay margins
+are left for the corner work.
 
-18. Tap spacing out of range in one slow_cold sample (open)
-===========================================================
+18. Tap spacing out of range in one mismatch sample (open)
+==========================================================
 
-In mismatch sample 8 at slow_cold the adjacent tap spacing spans 0.49 to
-1.51 LSB and the rings do not settle into the intended order within the
-20 ns run. The other samples run at slow_hot and slow_cold lie within 0.55
-to 1.48 LSB. The nominal spacings already alternate between about 0.87 and 1.13 LSB at every
-corner, because each node's duty cycle is slightly above 50 %, which uses
-a quarter of the margin before mismatch. Rebalancing the main inverter and
-a larger device area are left for the corner work.
+Mismatch sample 8 of the ccro bench is not in the intended order by the
+end of the 20 ns run at typical, slow_cold and fast_cold, where its
+spacing reaches 0.49 to 1.56 LSB. The other samples, and sample 8 at
+slow_hot, lock and stay within 0.55 to 1.48 LSB. The nominal spacings
+already alternate between about 0.87 and 1.13 LSB at every corner, because
+each node's duty cycle is slightly above 50 %, which uses a quarter of the
+margin before mismatch. Rebalancing the main inverter and a larger device
+area are left for the corner work.

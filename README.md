@@ -12,9 +12,11 @@ start. The method follows "100–750 MS/s 11-Bit Time-to-Digital Converter
 With Cyclic-Coupled Ring Oscillator" (Sections II.A to II.E).
 
 Every analog block is hand-written SPICE on sg13_lv devices. This release is
-the first cut: the whole converter converts at the typical corner as
-transistors with its logic in the loop. Corners, layout, the model, the trim
-and the logic's own bench and flow are not built yet (section 5).
+the first cut, sized at the typical corner. The whole converter, as
+transistors with its logic in the loop, converts at the four corners of the
+sign-off on the schematic. Mismatch is not closed, and the layout, the
+model, the trim and the logic's own bench and flow are not built yet
+(section 5).
 
 ## 1. Block diagram
 
@@ -56,24 +58,71 @@ figure is from an extracted layout yet.
 
 | Figure | Typical | Limit | Run |
 |---|---|---|---|
-| Error, 0.5 ns (code 44) | 0.525 LSB | ±2 LSB | tdc bench, `make tdc` |
-| Error, 0.833 ns (code 73) | 0.544 LSB | ±2 LSB | tdc bench, `make tdc` |
-| Error, 1.167 ns (code 102) | 0.555 LSB | ±2 LSB | tdc bench, `make tdc` |
-| Error, 1.5 ns (code 131) | 0.575 LSB | ±2 LSB | tdc bench, `make tdc` |
-| Valid codes | 4 of 4 | 4 | tdc bench, `make tdc` |
-| LSB (CCRO period over 30) | 11.40 ps | at most 24 ps | ccro bench, `make ccro` |
-| Adjacent tap spacing, nominal devices | 0.878 to 1.118 LSB | 0.5 to 1.5 LSB | ccro bench, `make ccro` |
-| Lock after en | 0.71 ns | at most 5 ns | ccro bench, `make ccro` |
-| Analog supply power, vddo and vdda | 3.02 mW | at most 4 mW | tdc bench, `make tdc` |
-| CCRO supply current | 1.48 mA | | ccro bench, `make ccro` |
-| Counter delay τc, trim code 3 | 4.15 to 4.82 LSB | | tdc bench, block run |
-| τc − m and τ − m − τc (m = 2 LSB) | 2.15 and 5.12 LSB | above 0 | tdc bench, block run |
-| B delay τ | 11.94 LSB (0.398 T) | 0.37 T to 0.43 T | tdc bench, block run |
+| Error, 0.5 ns (code 40) | −0.777 LSB | ±2 LSB | tdc bench |
+| Error, 0.833 ns (code 68) | 0.042 LSB | ±2 LSB | tdc bench |
+| Error, 1.167 ns (code 95) | −0.148 LSB | ±2 LSB | tdc bench |
+| Error, 1.5 ns (code 123) | 0.670 LSB | ±2 LSB | tdc bench |
+| Valid codes | 4 of 4 | 4 | tdc bench |
+| LSB (CCRO period over 30) | 12.28 ps | at most 24 ps | ccro bench |
+| Adjacent tap spacing, nominal devices | 0.884 to 1.107 LSB | 0.5 to 1.5 LSB | ccro bench |
+| Lock after en | 0.44 ns | at most 5 ns | ccro bench |
+| Analog supply power, vddo and vdda | 2.99 mW | at most 4 mW | tdc bench |
+| CCRO supply current | 1.48 mA | | ccro bench |
+| Counter delay τc, trim code 4 | 4.40 to 5.06 LSB | | tdc bench, block run |
+| τc − m and τ − m − τc (m = 2 LSB) | 2.40 and 4.11 LSB | above 0 | tdc bench, block run |
+| B delay τ | 11.17 LSB (0.372 T) | 0.37 T to 0.43 T | tdc bench, block run |
 
-The four codes carry a common offset of about 0.55 LSB. The whole-circuit
-run reads its own LSB, 11.50 ps, against 11.40 ps in the ccro bench, whose
-loads stand in for the bank and the multiplexer. The cause of the
-difference was not looked into.
+Every figure in this table comes from the `signoff run` of `.ci/run` on a
+clean clone (the tdc and ccro benches at typical), on the schematic with
+estimated wire loads. `make tdc` and `make ccro` repeat the same runs. The
+whole-circuit run reads its own LSB, 12.26 ps. The other corners of the
+ccro bench, from the same run, are given below.
+
+| Corner | LSB | Tap spacing (nominal) | Lock | CCRO current |
+|---|---|---|---|---|
+| slow_hot | 19.58 ps | 0.879 to 1.113 LSB | 0.69 ns | 0.81 mA |
+| slow_cold | 19.27 ps | 0.866 to 1.127 LSB | 0.68 ns | 0.82 mA |
+| fast_cold | 8.14 ps | 0.855 to 1.133 LSB | 0.30 ns | 2.53 mA |
+
+Under mismatch (8 samples a corner) every sample that locks keeps its tap
+spacing within 0.55 to 1.48 LSB. Sample 8 locks only at slow_hot. At
+typical it reaches 0.55 and 1.51 LSB, at slow_cold 0.49 and 1.51 LSB and at
+fast_cold 0.54 and 1.56 LSB, and its rings are not in the intended order by
+the end of the 20 ns run, so both tap spacing rows stay open.
+
+The whole circuit converts the four intervals at every corner with the
+typical trim code, as the table below shows (tdc bench, same run). The
+intervals row is met on the schematic.
+
+| Corner | Codes | Worst error | LSB | τc − m, τ − m − τc | Power |
+|---|---|---|---|---|---|
+| typical | 40, 68, 95, 123 | 0.777 LSB | 12.26 ps | 2.40, 4.11 LSB | 2.99 mW |
+| slow_hot | 25, 43, 60, 77 | 0.533 LSB | 19.58 ps | 2.45, 4.20 LSB | 1.59 mW |
+| slow_cold | 25, 44, 61, 78 | 0.944 LSB | 19.27 ps | 3.28, −0.13 LSB | 1.59 mW |
+| fast_cold | 62, 103, 145, 185 | 0.802 LSB | 8.09 ps | 1.36, 5.28 LSB | 5.38 mW |
+
+At slow_cold the counter delay spreads over 5.3 to 9.1 LSB and leaves no
+margin to τ, although the four codes of that run are right.
+
+The counter bench (`make counter`) runs the CCRO, counter_mux and
+johnson_counter with their sampler loads at each trim code at typical. The
+table gives the counter delay τc (from the rise of n_r0_s0 to each count bit
+change, folded into one period), the cnt_clk 10–90 % edge and the number of
+Johnson states read in order over the run. Codes 3 to 6 keep τc between
+m = 2 LSB and τ − m = 9.2 LSB (τ from the tdc bench), and code 4, the
+lower of the two middle codes, is the typical trim code. These runs were
+made with `make counter` on the final circuits.
+
+| Trim code | τc (LSB) | cnt_clk edge | States in order |
+|---|---|---|---|
+| 0 | −3.64 to −2.99 | 54.9 ps (0.149 T) | 99 |
+| 1 | −1.66 to −1.02 | 55.0 ps (0.149 T) | 99 |
+| 2 | 0.35 to 0.99 | 55.0 ps (0.149 T) | 99 |
+| 3 | 2.36 to 3.00 | 55.0 ps (0.149 T) | 99 |
+| 4 | 4.41 to 5.05 | 54.9 ps (0.149 T) | 99 |
+| 5 | 6.43 to 7.08 | 54.9 ps (0.149 T) | 99 |
+| 6 | 8.41 to 9.06 | 54.9 ps (0.149 T) | 99 |
+| 7 | 10.45 to 11.10 | 54.9 ps (0.149 T) | 99 |
 
 ## 3. Use
 
@@ -99,32 +148,39 @@ and fails on anything but PASS or OPEN.
 
 ## 4. Simulation cost
 
-Each bench's CPU time at one corner is recorded below against the plan's
-budget for a run.
+Each bench's time for one run is recorded below against the plan's budget
+for a run. The times are wall-clock times on one core each, from the
+`.ci/run` on a clean clone, where up to eight simulations shared the
+machine's eight cores.
 
-| Bench | Budget a run | Typical | fast_cold |
-|---|---|---|---|
-| ccro (20 ns deck with its loads) | 90 s | 174 s | 180 s |
-| tdc (12 ns block run, then 70 ns whole circuit) | 20 min | 39.4 min | over 40 min |
-| counter (42 ns, one trim code) | not budgeted | about 10 min | not run |
+| Bench | Budget a run | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| ccro (20 ns deck with its loads) | 90 s | about 3 min | about 3 min | about 3 min | about 3 min |
+| tdc (12 ns block run, then 70 ns whole circuit) | 20 min | 32 min | 18 min | 34 min | 49 min |
+| counter (42 ns, one trim code, `make counter`) | not budgeted | about 10 min | not run | not run | not run |
 
-The times are wall-clock times of `signoff sim` runs on one core each,
-taken while five to seven other simulations shared the machine's eight
-cores, so a quiet machine will be faster. The ccro figures are of the final
-CCRO. The tdc figure at typical is of the run with the earlier 2 µm CCRO
-reset, and the fast_cold run was stopped by the 40-minute time-out that the
-bench then had. Because the whole-circuit run is about twice its budget,
-the tdc bench now allows 60 minutes. The time of the whole CI run is given
-in section 2's note below the table.
+The whole `.ci/run` took 62 minutes of wall-clock time and 239 minutes of
+CPU time, against the 30 minutes that CI aims at. The ccro bench runs 36
+times (4 corners and 8 mismatch samples at each) and the tdc bench once a
+corner. The tdc bench allows 60 minutes a run, not the planned 40, because
+its fast_cold run takes 49 minutes. The whole-circuit run is the cost to
+cut first.
 
 ## 5. Open items
 
 Every row not met and every part not built yet stands in `signoff/pending`.
-In short, the CCRO core has no layout, so the lsb and tap spacing rows are
-judged on the schematic. Slow and fast corners are not closed, so the
-intervals row is open. The real-number model, the trim search, the logic's
-self-checking bench, reset test and flow, the four planted faults, the run
-at the crossings of the specification's ranges and the datasheet are not
-built. The findings of the design review and the run that covers each are
-kept in "ridtdc design review findings", and the design failures met so far
-in "ridtdc design failures", both under `doc/`.
+The CCRO core has no layout, so every row is judged on the schematic. The
+tap spacing rows are open, because one mismatch sample does not lock within
+the run. The real-number model (and with it the model agreement and DNL
+rows), the trim search, the logic's self-checking bench, reset test and
+flow, the four planted faults, the run at the crossings of the
+specification's ranges and the datasheet are not built.
+
+Some budgets of the plan are missed although their rows are met: the CCRO
+period is 368 ps at typical against 360 ps, τ is 0.372 T at typical and
+0.367 T at slow_hot against 0.37 T to 0.43 T, the counter-delay margin
+τ − m − τc is −0.13 LSB at slow_cold, a single sampler's clock to q is 303 ps
+at slow_hot against 120 ps, and the tap buffers, multiplexer and counter draw
+0.82 mW against 0.7 mW. The findings of the design review and the run that
+covers each are kept in "ridtdc design review findings", and the design
+failures met so far in "ridtdc design failures", both under `doc/`.
