@@ -6,11 +6,16 @@ SIGNOFF_CONFIG := signoff/ridtdc.toml
 CORNER         ?= typical
 JOBS           ?= 8
 PYTHON         ?= python3
+PYTHON_EXE     ?= python3
+PDK_ROOT       ?= /opt/pdk
+export PDK_ROOT
 
 RTL      := rtl/tdc_cosim.sv rtl/tdc_logic.sv
 COSIM    := build/cosim/tdc_cosim.so
 
-.PHONY: all setup cosim test tdc counter ccro signoff clean
+LAYOUT   := build/layout/ccro.gds
+
+.PHONY: all setup cosim layout test tdc counter ccro signoff clean
 
 all: cosim
 
@@ -37,6 +42,14 @@ $(COSIM): $(RTL)
 	  || { echo "d_cosim inputs are not start_inputs[29:0] then stop_inputs[24:0]"; exit 1; }
 	mv build/cosim/.so $@
 
+# ---------------------------------------------------------------- layout
+# The kit's PCells compile Python at load time, so their caches go to build/.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ccro.py
+	mkdir -p build/layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/ccro.py $@
+
 # ---------------------------------------------------------------- tests
 test: setup cosim
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -51,8 +64,9 @@ ccro: setup
 counter: setup
 	signoff sim $(SIGNOFF_CONFIG) counter --corner $(CORNER) --at trim_code=0,1,2,3,4,5,6,7 -j $(JOBS)
 
-signoff: setup cosim
+signoff: setup cosim layout
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run signoff/ccro.toml
 
 clean:
 	rm -rf build

@@ -10,21 +10,30 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import tdc                                    # noqa: E402
-from measure.edges import MeasureError, crossings, read_wrdata  # noqa: E402
+from measure import tdc                             # noqa: E402
+from measure.edges import MeasureError, read_wrdata  # noqa: E402
 
 MARGIN_LSB = 2.0         # aperture, skew and mismatch allowance m
-BLOCK_STOP = 12e-9
-WHOLE_STOP = 70e-9
 WORD_BITS  = 25
+SETTLE     = 3e-9        # CCRO settled, for T and tau_c
+PAUSE_LEAD = 0.4e-9      # pause this long before a conversion may start
+PULSE      = 3e-9        # width of a start or stop pulse
+EDGE       = 50e-12
 
 # The print step is also ngspice's largest time step. At 5 ps the CCRO
-# period reads 0.45 % above a 1 ps run and each run is about three times
-# faster; every figure is taken against the same run's own LSB.
+# period reads 0.45 % above a 1 ps run; every figure is taken against the
+# same run's own LSB.
 STEP = 5e-12
 
 COSIM = os.path.join(ROOT, "build", "cosim", "tdc_cosim.so")
 INCLUDES = ["circuits/wire_loads.spice", "circuits/sample_bank.spice", "circuits/tdc_core.spice"]
+
+STROBES = ["clk_s", "clk_sb", "clk_p", "clk_pb", "win_s", "win_p"]
+NODES = ["n_r0_s0", *[f"count{bit}" for bit in range(5)], *STROBES]
+OUTPUTS = ["valid", *[f"code{bit}" for bit in range(tdc.CODE_BITS)]]
+PROBES = [f"v(xcore.{node})" for node in NODES] + [f"v({node})" for node in OUTPUTS] + ["i(vddo)", "i(vdda)"]
+NAMES = NODES + OUTPUTS + ["ivddo", "ivdda"]
+PLAN_PROBES = ["v(xcore.n_r0_s0)", "v(xcore.clk_s)", "v(xcore.clk_p)"]
 
 
 # ---------------------------------------------------------------- set-up
@@ -48,18 +57,28 @@ def trim_code():
     return int(lines[0])
 
 
-def pwl_pulses(edges, vdd, width=3e-9, edge=50e-12):
-    """A PWL source text of pulses rising at the given times."""
-    points = ["0 0"]
+def pwl_points(edges, vdd):
+    """PWL points of pulses rising at the given times."""
+    points = [0.0, 0.0]
     for time in edges:
-        points += [f"{time:.6g} 0", f"{time + edge:.6g} {vdd}", f"{time + width:.6g} {vdd}", f"{time + width + edge:.6g} 0"]
-    return "pwl(" + " ".join(points) + ")"
+        points += [time, 0.0, time + EDGE, vdd, time + PULSE, vdd, time + PULSE + EDGE, 0.0]
+    return points
 
 
-def core_lines(env, code, starts, stops):
-    """Supplies, stimulus and the analog top, shared by both runs."""
+def pwl_text(points):
+    return " ".join(f"{value:.12g}" for value in points)
+
+
+def deck_lines(env, code):
     vdd = env["vdd"]
+    start_first, stop_first = tdc.CALIBRATION
     words = " ".join([f"start_word{bit}" for bit in range(WORD_BITS)] + [f"stop_word{bit}" for bit in range(WORD_BITS)])
+    start_bits = " ".join(f"d_start_word{bit}" for bit in reversed(range(WORD_BITS)))
+    stop_bits = " ".join(f"d_stop_word{bit}" for bit in reversed(range(WORD_BITS)))
+    word_nodes = " ".join(f"start_word{bit}" for bit in reversed(range(WORD_BITS)))
+    word_nodes += " " + " ".join(f"stop_word{bit}" for bit in reversed(range(WORD_BITS)))
+    code_digital = " ".join(f"d_code{bit}" for bit in reversed(range(tdc.CODE_BITS)))
+    code_nodes = " ".join(f"code{bit}" for bit in reversed(range(tdc.CODE_BITS)))
     lines = [
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
@@ -69,104 +88,28 @@ def core_lines(env, code, starts, stops):
         "vddo vddo 0 pwl(0 0 100p {vdd})",
         "vdda vdda 0 pwl(0 0 100p {vdd})",
         "",
-        "* enable, trim and edges through real source impedances",
+        "* enable, reset, trim and clock through real source impedances",
         f"ven en_source 0 pwl(0 0 0.2n 0 0.25n {vdd})",
         "ren en_source en 1k",
+        f"vrst rst_source 0 pwl(0 0 0.3n 0 0.35n {vdd})",
+        "rrst rst_source rst_n 1k",
+        f"vclk clk_source 0 pulse(0 {vdd} {tdc.FIRST_CLOCK:.6g} 50p 50p 4.95n {tdc.CLOCK_PERIOD:.6g})",
+        "rclk clk_source clk 50",
     ]
     for bit in range(3):
         level = vdd if (code >> bit) & 1 else 0
         lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 10k"]
     lines += [
-        f"vstart start_source 0 {pwl_pulses(starts, vdd)}",
+        "",
+        "* Start and stop hold one pulse each while the logic is in reset. The",
+        "* conversions are added to both sources as the run goes on.",
+        f"vstart start_source 0 pwl({pwl_text(pwl_points([start_first], vdd))})",
         "rstart start_source start 50",
-        f"vstop stop_source 0 {pwl_pulses(stops, vdd)}",
+        f"vstop stop_source 0 pwl({pwl_text(pwl_points([stop_first], vdd))})",
         "rstop stop_source stop 50",
         "",
         "* analog top",
         f"xcore start stop en trim2 trim1 trim0 {words} vddo vdda 0 tdc_core",
-    ]
-    return lines
-
-
-def run_ngspice(env, name, lines):
-    deck = os.path.join(env["folder"], f"{name}.sp")
-    log = os.path.join(env["folder"], f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(f"* {name}\n" + "\n".join(lines) + "\n.end\n")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=env["folder"], stdout=output, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    bad = [line for line in text.splitlines()
-           if line.lstrip().lower().startswith("error") or "aborted" in line or "Timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed in {name}: {bad[0] if bad else 'exit ' + str(done.returncode)}")
-    if "Transient op finished" in text:
-        raise MeasureError(f"{name}: the operating point did not converge, so the reset state is not defined")
-
-
-# ---------------------------------------------------------------- block run
-BLOCK_NODES = ["n_r0_s0", *[f"count{bit}" for bit in range(5)], "clk_s", "clk_sb", "clk_p", "clk_pb"]
-
-
-def block_run(env, code):
-    """CCRO, counter path and strobes with their real loads, and one conversion."""
-    lines = core_lines(env, code, [9e-9], [10e-9])
-    probes = " ".join(f"v(xcore.{node})" for node in BLOCK_NODES)
-    lines += [
-        f".tran {STEP:.6g} {BLOCK_STOP:.6g}",
-        ".control",
-        f"save {probes}",
-        "run",
-        f"wrdata block.txt {probes}",
-        ".endc",
-    ]
-    run_ngspice(env, "block", lines)
-    waves = read_wrdata(os.path.join(env["folder"], "block.txt"), BLOCK_NODES)
-    return counter_delays(waves, env["vdd"])
-
-
-def counter_delays(waves, vdd, settle=5e-9):
-    """Period, tau_c and tau. tau_c is taken from every counter transition
-    after the CCRO has settled, from the last n_r0_s0 rise before it."""
-    period = tdc.period_of(waves, "n_r0_s0", vdd, settle)
-    time, value = waves["n_r0_s0"]
-    rises = crossings(time, value, vdd / 2, 1)
-    delays = []
-    for bit in range(5):
-        time, value = waves[f"count{bit}"]
-        for edge in crossings(time, value, vdd / 2, 0):
-            before = rises[rises <= edge]
-            if edge > settle and len(before):
-                delays.append(((edge - before[-1]) % period) / period * 30)
-    if len(delays) < 5:
-        raise MeasureError(f"the counter made {len(delays)} transitions after {settle:.3g} s")
-    taus = []
-    for early, late in (("clk_s", "clk_sb"), ("clk_p", "clk_pb")):
-        first = crossings(*waves[early], vdd / 2, 1)
-        second = crossings(*waves[late], vdd / 2, 1)
-        if len(first) != 1 or len(second) != 1:
-            raise MeasureError(f"{early} and {late} must rise once in the block run")
-        taus.append((second[0] - first[0]) / period * 30)
-    return period, min(delays), max(delays), min(taus), max(taus)
-
-
-# ---------------------------------------------------------------- whole circuit
-def whole_run(env, code, starts, stops):
-    vdd = env["vdd"]
-    start_bits = " ".join(f"d_start_word{bit}" for bit in reversed(range(WORD_BITS)))
-    stop_bits = " ".join(f"d_stop_word{bit}" for bit in reversed(range(WORD_BITS)))
-    word_nodes = " ".join(f"start_word{bit}" for bit in reversed(range(WORD_BITS)))
-    word_nodes += " " + " ".join(f"stop_word{bit}" for bit in reversed(range(WORD_BITS)))
-    code_digital = " ".join(f"d_code{bit}" for bit in reversed(range(tdc.CODE_BITS)))
-    code_nodes = " ".join(f"code{bit}" for bit in reversed(range(tdc.CODE_BITS)))
-    lines = core_lines(env, code, starts, stops)
-    lines += [
-        "",
-        "* reference clock and reset",
-        f"vclk clk_source 0 pulse(0 {vdd} {tdc.FIRST_CLOCK:.6g} 50p 50p 4.95n {tdc.CLOCK_PERIOD:.6g})",
-        "rclk clk_source clk 50",
-        f"vrst rst_source 0 pwl(0 0 2n 0 2.05n {vdd})",
-        "rrst rst_source rst_n 1k",
         "",
         "* logic, co-simulated; the first node of a bracket is the vector's top bit",
         f"ato_logic [clk rst_n en start stop {word_nodes}]",
@@ -176,40 +119,162 @@ def whole_run(env, code, starts, stops):
         '.model tdc_logic d_cosim(simulation="./tdc_cosim.so" delay=10p)',
         f"afrom_logic [d_valid {code_digital}] [valid {code_nodes}] from_logic",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+        "",
+        f".tran {STEP:.6g} {tdc.stop_time():.6g}",
     ]
-    probes = ["v(xcore.n_r0_s0)", "v(valid)", *[f"v(code{bit})" for bit in range(tdc.CODE_BITS)], "i(vddo)", "i(vdda)"]
-    lines += [
-        f".tran {STEP:.6g} {WHOLE_STOP:.6g}",
-        ".control",
-        "save " + " ".join(probes),
-        "run",
-        "wrdata whole.txt " + " ".join(probes),
-        ".endc",
-    ]
+    return lines
+
+
+# ---------------------------------------------------------------- simulator
+class Simulator:
+    """ngspice in pipe mode, so the run can pause, place the next
+    conversion from what the CCRO has done so far, and go on."""
+
+    FAILURES = ("aborted", "timestep too small", "transient op finished")
+
+    def __init__(self, folder, deck):
+        self.folder = folder
+        self.log = open(os.path.join(folder, "whole.log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marks = 0
+        self.started = False
+
+    def send(self, *commands):
+        """Run commands and wait until ngspice has done them all."""
+        self.marks += 1
+        mark = f"done_{self.marks}"
+        for command in (*commands, f"echo {mark}"):
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        for line in self.process.stdout:
+            self.log.write(line)
+            text = line.strip().lower()
+            if text == mark:
+                self.log.flush()
+                return
+            if "->" not in text and (text.startswith("error") or any(failure in text for failure in self.FAILURES)):
+                self.close()
+                raise MeasureError(f"ngspice failed in the whole run: {line.strip()}")
+        self.close()
+        raise MeasureError("ngspice ended in the whole run; see whole.log")
+
+    def run_until(self, instant):
+        self.send("delete all", f"stop when time > {instant:.12g}", "resume" if self.started else "run")
+        self.started = True
+
+    def finish(self):
+        self.send("delete all", "resume")
+
+    def waves(self, name, probes, names):
+        self.send(f"wrdata {name} " + " ".join(probes))
+        return read_wrdata(os.path.join(self.folder, name), names)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
+# ---------------------------------------------------------------- whole run
+def whole_run(env, code):
+    """The whole converter for four conversions, each placed in CCRO phase
+    from the run so far. Returns the waveforms and the start times."""
+    vdd = env["vdd"]
+    deck = os.path.join(env["folder"], "whole.sp")
+    with open(deck, "w") as handle:
+        handle.write("* whole converter\n" + "\n".join(deck_lines(env, code)) + "\n.end\n")
     link = os.path.join(env["folder"], "tdc_cosim.so")
     if not os.path.exists(COSIM):
         raise MeasureError(f"{COSIM} is not built; run make cosim")
     if not os.path.exists(link):
         os.symlink(COSIM, link)
-    run_ngspice(env, "whole", lines)
-    names = ["n_r0_s0", "valid", *[f"code{bit}" for bit in range(tdc.CODE_BITS)], "ivddo", "ivdda"]
-    return read_wrdata(os.path.join(env["folder"], "whole.txt"), names)
+
+    simulator = Simulator(env["folder"], deck)
+    simulator.send("set num_threads=1", "set xtrtol=7", "save " + " ".join(PROBES))
+    starts, stops = [tdc.CALIBRATION[0]], [tdc.CALIBRATION[1]]
+    plan_names = ["n_r0_s0", "clk_s", "clk_p"]
+    try:
+        for index, (interval, target) in enumerate(zip(tdc.INTERVALS, tdc.TARGETS)):
+            earliest = tdc.conversion_edge(index) + tdc.CLOCK_LEAD
+            simulator.run_until(earliest - PAUSE_LEAD)
+            so_far = simulator.waves(f"plan{index}.txt", PLAN_PROBES, plan_names)
+            ring = tdc.rises(so_far, "n_r0_s0", vdd, SETTLE)
+            if len(ring) < 11:
+                raise MeasureError(f"n_r0_s0 rose {len(ring)} times before conversion {index}")
+            period = (ring[-1] - ring[0]) / (len(ring) - 1)
+            latencies = (tdc.latency(so_far, "clk_s", vdd, starts[-1]), tdc.latency(so_far, "clk_p", vdd, stops[-1]))
+            start = tdc.plan_start(ring[-1], period, latencies, earliest, interval, target)
+            starts.append(start)
+            stops.append(start + interval)
+            simulator.send(f"alter @vstart[pwl] = [ {pwl_text(pwl_points(starts, vdd))} ]",
+                           f"alter @vstop[pwl] = [ {pwl_text(pwl_points(stops, vdd))} ]")
+        simulator.finish()
+        waves = simulator.waves("whole.txt", PROBES, NAMES)
+    finally:
+        simulator.close()
+    return waves, starts[1:], stops[1:]
 
 
-def supply_power(waves, vdd, begin, end):
-    """Mean power of vddo and vdda over a window, in W."""
-    total = 0.0
-    for name in ("ivddo", "ivdda"):
-        time, current = waves[name]
-        inside = (time >= begin) & (time <= end)
-        if inside.sum() < 10:
-            raise MeasureError(f"too few points of {name} between {begin:.3g} and {end:.3g} s")
-        total += -vdd * (integral(time[inside], current[inside]) / (time[inside][-1] - time[inside][0]))
-    return total
+# ---------------------------------------------------------------- figures
+def figures(waves, starts, stops, vdd):
+    ring = tdc.rises(waves, "n_r0_s0", vdd, SETTLE)
+    period = tdc.period_of(waves, "n_r0_s0", vdd, SETTLE)
+    lsb = period / tdc.STEPS
+    print(f"lsb_ps = {lsb * 1e12:.4f}")
+    print(f"period_ps = {period * 1e12:.3f}")
 
+    # counter delay and B delay
+    tau_c_low, tau_c_high = tdc.counter_delay_range(waves, vdd, ring, period, SETTLE)
+    taus = [*tdc.strobe_delays(waves, "clk_s", "clk_sb", vdd, period),
+            *tdc.strobe_delays(waves, "clk_p", "clk_pb", vdd, period)]
+    print(f"tau_c_min_lsb = {tau_c_low:.3f}")
+    print(f"tau_c_max_lsb = {tau_c_high:.3f}")
+    print(f"tau_lsb = {min(taus):.3f}")
+    print(f"tau_max_lsb = {max(taus):.3f}")
+    print(f"tau_t = {min(taus) / tdc.STEPS:.4f}")
+    print(f"tau_c_margin_low_lsb = {tau_c_low - MARGIN_LSB:.3f}")
+    print(f"tau_c_margin_high_lsb = {min(taus) - MARGIN_LSB - tau_c_high:.3f}")
 
-def integral(time, value):
-    return float(((value[1:] + value[:-1]) / 2 * (time[1:] - time[:-1])).sum())
+    # gating windows
+    widths, leads, tails = [], [], []
+    for window, clock in (("win_s", "clk_s"), ("win_p", "clk_p")):
+        width, lead, tail = tdc.windows(waves, window, clock, vdd)
+        widths += list(width)
+        leads += list(lead)
+        tails += list(tail)
+    print(f"window_ps = {max(widths) * 1e12:.2f}")
+    print(f"window_open_to_clock_ps = {min(leads) * 1e12:.2f}")
+    print(f"window_clock_to_close_ps = {min(tails) * 1e12:.2f}")
+
+    # strobe phases against the A/B switch-over
+    start_clocks = tdc.rises(waves, "clk_s", vdd, starts[0] - 1e-9)
+    stop_clocks = tdc.rises(waves, "clk_p", vdd, stops[0] - 1e-9)
+    if len(start_clocks) != len(starts) or len(stop_clocks) != len(stops):
+        raise MeasureError("the sampler clocks did not rise once for every conversion")
+    start_phases = [tdc.phase_lsb(ring[ring <= time][-1], period, time) for time in start_clocks]
+    stop_phases = [tdc.phase_lsb(ring[ring <= time][-1], period, time) for time in stop_clocks]
+    print(f"start_switch_lsb = {min(tdc.switch_distance(phase) for phase in start_phases):.3f}")
+    print(f"stop_switch_lsb = {min(tdc.switch_distance(phase) for phase in stop_phases):.3f}")
+
+    # codes
+    readings = tdc.read_codes(waves, tdc.read_instants(), vdd)
+    print(f"valid_codes = {sum(flag for _, flag in readings)}")
+    for index, ((value, flag), interval) in enumerate(zip(readings, tdc.INTERVALS)):
+        print(f"conversion {index}: start {starts[index] * 1e9:.4f} ns, phase {start_phases[index]:.2f} to "
+              f"{stop_phases[index]:.2f} LSB, interval {interval * 1e9:.4f} ns, code {value}, valid {int(flag)}, "
+              f"ideal {interval / lsb:.3f}")
+        print(f"code{index} = {value}")
+    errors = tdc.conversion_errors(readings, tdc.INTERVALS, lsb)
+    for index, error in enumerate(errors):
+        print(f"error{index}_lsb = {error:.3f}")
+    print(f"error_max_lsb = {abs(tdc.worst(errors)):.3f}")
+
+    # one clk period with a conversion in it
+    begin = tdc.conversion_edge(2)
+    print(f"power_mw = {tdc.mean_power(waves, ('ivddo', 'ivdda'), vdd, begin, begin + tdc.CLOCK_PERIOD) * 1e3:.4f}")
 
 
 # ---------------------------------------------------------------- main
@@ -217,34 +282,8 @@ def main():
     env = environment()
     code = trim_code()
     print(f"trim_code = {code}")
-
-    period, tau_c_low, tau_c_high, tau_low, tau_high = block_run(env, code)
-    print(f"block_lsb_ps = {period / 30 * 1e12:.4f}")
-    print(f"tau_c_min_lsb = {tau_c_low:.3f}")
-    print(f"tau_c_max_lsb = {tau_c_high:.3f}")
-    print(f"tau_lsb = {tau_low:.3f}")
-    print(f"tau_c_margin_low_lsb = {tau_c_low - MARGIN_LSB:.3f}")
-    print(f"tau_c_margin_high_lsb = {tau_low - MARGIN_LSB - tau_c_high:.3f}")
-
-    starts = tdc.start_times(period)
-    stops = [start + interval for start, interval in zip(starts, tdc.INTERVALS)]
-    waves = whole_run(env, code, starts, stops)
-    vdd = env["vdd"]
-    lsb = tdc.period_of(waves, "n_r0_s0", vdd, 10e-9) / 30
-    readings = tdc.read_codes(waves, tdc.read_instants(starts), vdd)
-    valid = sum(flag for _, flag in readings)
-    print(f"lsb_ps = {lsb * 1e12:.4f}")
-    print(f"valid_codes = {valid}")
-    for index, ((value, flag), interval) in enumerate(zip(readings, tdc.INTERVALS)):
-        print(f"conversion {index}: start {starts[index] * 1e9:.4f} ns, interval {interval * 1e9:.4f} ns, "
-              f"code {value}, valid {int(flag)}, ideal {interval / lsb:.3f}")
-        print(f"code{index} = {value}")
-    errors = tdc.conversion_errors(readings, tdc.INTERVALS, lsb)
-    for index, error in enumerate(errors):
-        print(f"error{index}_lsb = {error:.3f}")
-    print(f"error_max_lsb = {abs(tdc.worst(errors)):.3f}")
-    begin = tdc.FIRST_START + 2 * tdc.CLOCK_PERIOD
-    print(f"power_mw = {supply_power(waves, vdd, begin, begin + tdc.CLOCK_PERIOD) * 1e3:.4f}")
+    waves, starts, stops = whole_run(env, code)
+    figures(waves, starts, stops, env["vdd"])
 
 
 if __name__ == "__main__":

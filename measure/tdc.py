@@ -1,43 +1,146 @@
 # ----------------------------------------------------------------------------
-# tdc.py  whole-converter stimulus and code readout
+# tdc.py  whole-converter stimulus, timing and code readout
 # ----------------------------------------------------------------------------
 
 import numpy as np
 
+from measure import counter
 from measure.edges import MeasureError, crossings, value_at
 
 # ---------------------------------------------------------------- stimulus
 CLOCK_PERIOD = 10e-9
-FIRST_CLOCK  = 5e-9
-FIRST_START  = 16e-9
+FIRST_CLOCK  = 0.5e-9
+CLOCK_LEAD   = 0.5e-9
+READ_DELAY   = 0.3e-9
 INTERVALS    = (0.5e-9, 0.8333e-9, 1.1667e-9, 1.5e-9)
 CODE_BITS    = 9
 CODE_RANGE   = 300
+STEPS        = 30
+HALF         = 15
+
+# The logic takes sample B below phase 15 and sample A from 15 up, so its
+# switch-over points are phases 0 and 15.
+SWITCH_PHASES = (0.0, 15.0)
+
+# Where each conversion is aimed: the start or the stop at a CCRO phase in
+# LSB. The first two land on the two switch-over points, the others in the
+# middle of each half.
+TARGETS = (("start", 15.0), ("stop", 0.0), ("start", 7.5), ("start", 22.5))
+
+# A start and stop pair while the logic is still in reset, which times the
+# strobes before the first conversion is placed.
+CALIBRATION = (3e-9, 3.6e-9)
 
 
-def start_times(period, count=len(INTERVALS), first=FIRST_START, spacing=CLOCK_PERIOD):
-    """Start edges one clk period apart, each moved later by less than one
-    CCRO period so that start i falls i quarter periods after start 0 in the
-    CCRO's phase."""
+def conversion_edge(index):
+    """The clk edge that opens the period of conversion index. The first
+    two edges after reset release the reset and fill the enable mask."""
+    return FIRST_CLOCK + (index + 1) * CLOCK_PERIOD
+
+
+def read_instants(count=len(INTERVALS)):
+    """Where code and valid of each conversion are read. The words are
+    registered at the clk edge after the conversion and the code at the next
+    one."""
+    return [conversion_edge(index) + 2 * CLOCK_PERIOD + READ_DELAY for index in range(count)]
+
+
+def stop_time(count=len(INTERVALS)):
+    return read_instants(count)[-1] + 0.1e-9
+
+
+# ---------------------------------------------------------------- ccro phase
+def phase_lsb(reference, period, instant):
+    """CCRO phase at an instant, in LSB from 0 to 30, counted from a rise of
+    n_r0_s0 at reference."""
+    return ((instant - reference) / period % 1.0) * STEPS
+
+
+def next_at_phase(reference, period, earliest, phase):
+    """The first instant from earliest on at which the CCRO is at phase."""
     if not 50e-12 < period < 2e-9:
         raise MeasureError(f"a CCRO period of {period:.4g} s is not plausible")
-    times = []
-    for index in range(count):
-        nominal = first + index * spacing
-        drift = (nominal - first) % period
-        times.append(nominal + (index * period / 4 - drift) % period)
-    return times
+    offset = ((phase / STEPS - (earliest - reference) / period) % 1.0) * period
+    return earliest + offset
 
 
-def read_instants(starts):
-    """Where code and valid of each conversion are read. The words are
-    registered at the first clk edge after the conversion and the code at the
-    next one, so each is read 2 ns after that second edge."""
-    instants = []
-    for start in starts:
-        edge_before = FIRST_CLOCK + np.floor((start - FIRST_CLOCK) / CLOCK_PERIOD) * CLOCK_PERIOD
-        instants.append(edge_before + 2 * CLOCK_PERIOD + 2e-9)
-    return instants
+def switch_distance(phase):
+    """Distance in LSB from a phase to the nearest A/B switch-over point."""
+    return min(abs((phase - point + HALF) % STEPS - HALF) for point in SWITCH_PHASES)
+
+
+def plan_start(reference, period, latencies, earliest, interval, target):
+    """Start edge that puts one strobe of a conversion at its target phase.
+
+    latencies are the delays from the start and from the stop source edge to
+    the rise of that half's sampler clock.
+    """
+    side, phase = target
+    start_latency, stop_latency = latencies
+    if side == "start":
+        return next_at_phase(reference, period, earliest + start_latency, phase) - start_latency
+    if side == "stop":
+        return next_at_phase(reference, period, earliest + interval + stop_latency, phase) - interval - stop_latency
+    raise ValueError(f"a target is on the start or the stop, not {side}")
+
+
+# ---------------------------------------------------------------- strobes
+def rises(waves, name, vdd, after=0.0):
+    if name not in waves:
+        raise MeasureError(f"no waveform of {name}")
+    edges = crossings(*waves[name], vdd / 2, 1)
+    return edges[edges > after]
+
+
+def latency(waves, name, vdd, edge):
+    """Delay from a source edge to the first rise of a strobe after it."""
+    found = rises(waves, name, vdd, edge)
+    if not len(found):
+        raise MeasureError(f"{name} does not rise after the edge at {edge:.4g} s")
+    return found[0] - edge
+
+
+def strobe_delays(waves, early, late, vdd, period):
+    """Delay from every rise of one strobe to the next rise of its delayed
+    copy, in LSB."""
+    first = rises(waves, early, vdd)
+    second = rises(waves, late, vdd)
+    if len(first) == 0 or len(first) != len(second):
+        raise MeasureError(f"{early} rises {len(first)} times and {late} {len(second)} times")
+    delays = second - first
+    if np.any(delays <= 0) or np.any(delays > period):
+        raise MeasureError(f"{late} does not follow {early} within one CCRO period")
+    return delays / period * STEPS
+
+
+def windows(waves, window, clock, vdd):
+    """Width of every gating window, and where its clock rises inside it, as
+    (width, open to clock, clock to close) arrays in seconds."""
+    opened = rises(waves, window, vdd)
+    closed = crossings(*waves[window], vdd / 2, -1)
+    clocked = rises(waves, clock, vdd)
+    widths, leads, tails = [], [], []
+    for begin in opened:
+        after = closed[closed > begin]
+        inside = clocked[clocked > begin]
+        if not len(after) or not len(inside):
+            raise MeasureError(f"{window} opened at {begin:.4g} s without closing or clocking")
+        widths.append(after[0] - begin)
+        leads.append(inside[0] - begin)
+        tails.append(after[0] - inside[0])
+    if not widths:
+        raise MeasureError(f"{window} never opens")
+    return np.array(widths), np.array(leads), np.array(tails)
+
+
+# ---------------------------------------------------------------- counter
+def counter_delay_range(waves, vdd, ring_rises, period, after):
+    """Earliest and latest counter delay tau_c in LSB over every count bit
+    transition after a time, from the counter bench's own measure."""
+    delays = counter.counter_delays(waves, vdd, ring_rises[ring_rises >= after], period / STEPS, after,
+                                    counter.WINDOW_CENTRE_LSB)
+    every = np.concatenate(list(delays.values()))
+    return float(np.min(every)), float(np.max(every))
 
 
 # ---------------------------------------------------------------- readout
@@ -64,12 +167,23 @@ def read_codes(waves, instants, vdd):
 
 def period_of(waves, name, vdd, after):
     """Mean period of a node's rising edges after a time, from at least ten periods."""
-    time, value = waves[name]
-    edges = crossings(time, value, vdd / 2, 1)
-    edges = edges[edges > after]
+    edges = rises(waves, name, vdd, after)
     if len(edges) < 11:
         raise MeasureError(f"{name} has {len(edges)} rising edges after {after:.3g} s, too few for a period")
     return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def mean_power(waves, names, vdd, begin, end):
+    """Mean power drawn from the named supply sources over a window, in W."""
+    total = 0.0
+    for name in names:
+        time, current = waves[name]
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise MeasureError(f"too few points of {name} between {begin:.3g} and {end:.3g} s")
+        span = time[inside][-1] - time[inside][0]
+        total += -vdd * np.trapezoid(current[inside], time[inside]) / span
+    return total
 
 
 # ---------------------------------------------------------------- errors
