@@ -12,14 +12,28 @@ import pya                # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # ---------------------------------------------------------------- devices
-# (PCell, width um, length um, fingers), as in circuits/ccro.spice
-MAIN_P   = ("pmos", 3.2, 0.13, 2)
-MAIN_N   = ("nmos", 1.6, 0.13, 2)
-COUPLE_P = ("pmos", 0.8, 0.13, 1)
-COUPLE_N = ("nmos", 0.4, 0.13, 1)
-RESET_N  = ("nmos", 4.0, 0.13, 2)
-ENABLE_P = ("pmos", 2.0, 0.13, 1)
-ENABLE_N = ("nmos", 1.0, 0.13, 1)
+# Sizes come from the schematic, so the drawing and LVS follow any resize.
+SCHEMATIC = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "circuits", "ccro.spice")
+
+
+def schematic_device(name):
+    """(PCell, width um, length um, fingers) of one device line of the schematic."""
+    for line in open(SCHEMATIC):
+        words = line.split("$")[0].split()
+        if words and words[0] == name:
+            values = dict(word.split("=") for word in words if "=" in word)
+            kind = "pmos" if "sg13_lv_pmos" in words else "nmos"
+            return (kind, float(values["w"].rstrip("u")), float(values["l"].rstrip("u")), int(values.get("ng", 1)))
+    raise SystemExit(f"no device {name} in {SCHEMATIC}")
+
+
+MAIN_P   = schematic_device("xmain_p")
+MAIN_N   = schematic_device("xmain_n")
+COUPLE_P = schematic_device("xcoup_p")
+COUPLE_N = schematic_device("xcoup_n")
+RESET_N  = schematic_device("xrst_n")
+ENABLE_P = schematic_device("xen_p")
+ENABLE_N = schematic_device("xen_n")
 
 RINGS, STAGES = 3, 5
 
@@ -44,18 +58,18 @@ VIAS = {1: ("m1", "v1", "m2"), 2: ("m2", "v2", "m3"), 3: ("m3", "v3", "m4"), 4: 
 VIA          = 0.19
 LANDING      = 0.31     # metal around a via or contact, at least 0.09 um2
 STRIP        = 0.16     # source and drain strip of a PCell
-WIRE         = 0.31     # as wide as a landing, so no landing leaves a notch
+WIRE         = 0.31     # short wires, as wide as a landing
+LINE         = 0.20     # long node wires and shields
 ISLAND       = 0.38     # a landing alone in a via stack, at least 0.144 um2
 RAIL         = 0.36     # half of a shared supply rail
 TAP          = 0.15     # half of a tap strip, centred on the cell edge
 PAD_OFFSET   = 0.40     # gate pad centre, left of its device
-DEVICE_SPACE = 0.66     # device edge to the next pad zone
+DEVICE_SPACE = 0.40     # device edge to the next pad zone
 N_BOTTOM     = 1.10     # n active bottom, with the reset pad under it
 PAD_RISE     = 0.45     # gate pads above the n active
-BUS_RISE     = 1.00     # output bus above the n active
+BUS_RISE     = 1.05     # output bus above the n active
 GAP          = 1.45     # n active top to p active bottom
-TOP_SPACE    = 0.45     # p active top to the vddo rail
-LANE_PITCH   = 1.00
+TOP_SPACE    = 1.79     # p active top to the vddo rail, room for the top lane
 STRAP        = 0.60
 STRAP_SPACE  = 1.00
 
@@ -89,8 +103,8 @@ class Drawing:
     def square(self, cell, layer, x, y, size):
         self.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def hwire(self, cell, layer, x1, x2, y):
-        self.box(cell, layer, min(x1, x2) - LANDING / 2, y - WIRE / 2, max(x1, x2) + LANDING / 2, y + WIRE / 2)
+    def hwire(self, cell, layer, x1, x2, y, width=WIRE):
+        self.box(cell, layer, min(x1, x2) - LANDING / 2, y - width / 2, max(x1, x2) + LANDING / 2, y + width / 2)
 
     def vwire(self, cell, layer, x, y1, y2, width=WIRE):
         low, high = min(y1, y2) - LANDING / 2, max(y1, y2) + LANDING / 2
@@ -110,7 +124,7 @@ class Drawing:
                 self.square(cell, VIAS[level][2], x, y, ISLAND)
 
     def pin(self, cell, layer, x, y, text):
-        self.square(cell, layer + "pin", x, y, WIRE)
+        self.square(cell, layer + "pin", x, y, LINE - 0.04)
         cell.shapes(self.index[layer + "pin"]).insert(pya.Text(text, pya.Trans(um(x), um(y))))
 
     def place(self, parent, child, x, y, mirror=False):
@@ -143,6 +157,7 @@ class Plan:
         record = drawing.device
         self.n_top = N_BOTTOM + max(record(spec)["height"] for group in groups for spec in group if spec[0] == "nmos")
         self.pad_y = self.n_top + PAD_RISE
+        self.main_y = self.pad_y - 0.60
         self.bus_y = self.n_top + BUS_RISE
         self.p_bottom = self.n_top + GAP
         self.p_top = self.p_bottom + max(record(spec)["height"] for group in groups for spec in group
@@ -182,18 +197,38 @@ def device(drawing, cell, plan, spec, x, drains_to):
             drawing.box(cell, "m1", centre - STRIP / 2, rail, centre + STRIP / 2, edge)
             continue
         drains.append(centre)
-        if drains_to == "up":
-            drawing.box(cell, "m1", centre - STRIP / 2, top, centre + STRIP / 2, plan.p_bottom)
-        elif drains_to == "bus":
+        if drains_to == "bus":
             drawing.box(cell, "m1", centre - STRIP / 2, top, centre + STRIP / 2, plan.bus_y)
     return drains
 
 
-def gate(drawing, cell, spec, x, low, high, pad_y):
-    """Poly fingers from low to high and a bar at pad_y out to a contacted pad."""
+def drain_join(drawing, cell, plan, n_spec, n_drains, p_drains):
+    """Metal1 from each nmos drain up to the pmos drain above it. Strips of
+    unequal gate lengths sit a few nm apart, so each join spans both."""
+    bottom = N_BOTTOM + drawing.device(n_spec)["height"]
+    for n_drain, p_drain in zip(n_drains, p_drains):
+        drawing.box(cell, "m1", min(n_drain, p_drain) - STRIP / 2, bottom, max(n_drain, p_drain) + STRIP / 2,
+                    plan.p_bottom)
+
+
+def gate(drawing, cell, spec, x, low, high, pad_y, p_spec=None, plan=None):
+    """Poly fingers from low to high and a bar at pad_y out to a contacted pad.
+
+    With p_spec, the fingers of the nmos and of the pmos above it are joined
+    through the gap, each keeping its own length over its own active.
+    """
     record = drawing.device(spec)
-    for left, right in record["gates"]:
-        drawing.box(cell, "poly", x + left, low, x + right, high)
+    if p_spec is None:
+        for left, right in record["gates"]:
+            drawing.box(cell, "poly", x + left, low, x + right, high)
+    else:
+        p_record = drawing.device(p_spec)
+        n_end = N_BOTTOM + record["height"] + 0.18
+        p_end = plan.p_bottom - 0.18
+        for (left, right), (p_left, p_right) in zip(record["gates"], p_record["gates"]):
+            drawing.box(cell, "poly", x + left, low, x + right, n_end)
+            drawing.box(cell, "poly", x + min(left, p_left), n_end, x + max(right, p_right), p_end)
+            drawing.box(cell, "poly", x + p_left, p_end, x + p_right, high)
     pad_x = x - PAD_OFFSET
     drawing.box(cell, "poly", pad_x, pad_y - 0.10, x + record["gates"][-1][1], pad_y + 0.10)
     drawing.square(cell, "poly", pad_x, pad_y, 0.30)
@@ -217,7 +252,7 @@ def supplies(drawing, cell, plan, width, vssa_contacts=True):
     drawing.box(cell, "nwell", -0.40, plan.p_bottom - 0.31, width + 0.40, plan.height + 0.40)
 
 
-def stage_cell(drawing, plan, name, kind, width, reset_driven=False):
+def stage_cell(drawing, plan, name, kind, width, bus_end=None, riser=None, reset_driven=False):
     """A CCRO stage (kind "stage") or a dummy with every terminal on its rail.
 
     Returns the cell and its pin x: main and couple pads, reset pad, drains.
@@ -228,10 +263,13 @@ def stage_cell(drawing, plan, name, kind, width, reset_driven=False):
     low, high = N_BOTTOM - 0.18, plan.p_top + 0.18
     for role, x, (n_spec, p_spec) in (("main", plan.origins[0], (MAIN_N, MAIN_P)),
                                       ("couple", plan.origins[1], (COUPLE_N, COUPLE_P))):
-        pins["drains"] += device(drawing, cell, plan, n_spec, x, "rail" if dummy else "up")
-        device(drawing, cell, plan, p_spec, x, "rail" if dummy else "none")
+        n_drains = device(drawing, cell, plan, n_spec, x, "rail" if dummy else "up")
+        p_drains = device(drawing, cell, plan, p_spec, x, "rail" if dummy else "none")
+        pins["drains"] += n_drains
         if not dummy:
-            pins[role] = gate(drawing, cell, n_spec, x, low, high, plan.pad_y)
+            drain_join(drawing, cell, plan, n_spec, n_drains, p_drains)
+        if not dummy:
+            pins[role] = gate(drawing, cell, n_spec, x, low, high, plan.pad_y, p_spec, plan)
             continue
 
         # A dummy's nmos gate goes to vssa and its pmos gate to vddo, so
@@ -255,43 +293,75 @@ def stage_cell(drawing, plan, name, kind, width, reset_driven=False):
     if dummy or not reset_driven:
         drawing.box(cell, "m1", pins["reset"] - LANDING / 2, 0, pins["reset"] + LANDING / 2, plan.reset_pad_y)
 
+    # The output bus stays in metal1, a layer apart from the metal2 coupling
+    # line beside it, and runs out to the farthest track in every cell. The
+    # main input runs in metal2 from its pad to its riser in the track region.
     if dummy:
         pins["drains"] = []
-    for drain in pins["drains"]:
-        drawing.via(cell, 1, drain, plan.bus_y)
+    else:
+        drawing.box(cell, "m1", min(pins["drains"]) - STRIP / 2, plan.bus_y - 0.10, bus_end, plan.bus_y + 0.10)
+        drawing.via(cell, 1, pins["main"], plan.pad_y)
+        drawing.vwire(cell, "m2", pins["main"], plan.pad_y, plan.main_y)
+        drawing.hwire(cell, "m2", pins["main"], riser, plan.main_y)
     supplies(drawing, cell, plan, width)
     return cell, pins
 
 
 def enable_cell(drawing, plan, width):
-    """The enb inverter, in a row of its own under the array. Its vssa tap
-    contacts are left to the array row it shares them with."""
+    """The enb inverter, in place of the dummy at the array's lower left corner."""
     cell = drawing.layout.create_cell("ccro_enable")
     x = plan.origins[0]
     drains = device(drawing, cell, plan, ENABLE_N, x, "up")
-    device(drawing, cell, plan, ENABLE_P, x, "none")
-    pad = gate(drawing, cell, ENABLE_N, x, N_BOTTOM - 0.18, plan.p_top + 0.18, plan.pad_y)
+    drain_join(drawing, cell, plan, ENABLE_N, drains, device(drawing, cell, plan, ENABLE_P, x, "none"))
+    pad = gate(drawing, cell, ENABLE_N, x, N_BOTTOM - 0.18, plan.p_top + 0.18, plan.pad_y, ENABLE_P, plan)
     for drain in drains:
         drawing.via(cell, 1, drain, plan.bus_y)
     drawing.hwire(cell, "m2", drains[0], drains[-1] + ISLAND, plan.bus_y)
-    supplies(drawing, cell, plan, width, vssa_contacts=False)
+    supplies(drawing, cell, plan, width)
     return cell, {"en": pad, "enb": drains[0]}
 
 
 # ---------------------------------------------------------------- core
+# Node wiring has the same shape for every node. Each column holds its three
+# metal3 node tracks and the main-input riser of its cells. Each row holds
+# its five metal4 main-input jumpers, all equally long, in three lanes, so
+# that no two jumpers of one lane overlap. Grounded shields lie between all
+# of them, so that a node couples to another node only where their wires
+# cross or inside a cell, and that in the same way for every node. Output
+# bus, coupling line and main-input line have one length in every cell.
+TRACK_PITCH = 1.60     # node wire to node wire, a grounded shield halfway
+
+# lane of each stage's jumper, and whether its stub grows past the source
+# (True) or past the destination (False)
+LANE_OF = {0: 0, 2: 0, 1: 1, 3: 1, 4: 2}
+
+
 def build():
     drawing = Drawing()
     plan = stage_plan(drawing)
     layout = drawing.layout
     top = layout.create_cell("ccro")
 
-    # Each column carries the metal3 node tracks of its three rings, spread
-    # over the cell so that no two nodes run side by side.
-    main_width = drawing.device(MAIN_N)["width"]
-    couple_width = drawing.device(COUPLE_N)["width"]
-    track_x = [snap(plan.origins[0] + main_width / 2), snap(plan.origins[1] + couple_width / 2),
-               snap(plan.devices_end + 0.30)]
-    cell_width = snap(track_x[-1] + 0.60)
+    # The riser, tracks and shields run over the devices. Every cell is
+    # alike below them, so each track crosses the same structures in every
+    # row it passes. The tracks keep clear of the drain joins, where the
+    # landing of the output via would leave a notch.
+    drains = [origin + strip for origin, spec in zip(plan.origins, (MAIN_N, COUPLE_N, RESET_N))
+              for strip in drawing.device(spec)["strips"][1::2]]
+    for step in range(40):
+        riser_x = snap(plan.origins[0] + 0.05 * step)
+        track_x = [snap(riser_x + TRACK_PITCH * (slot + 1)) for slot in range(RINGS)]
+        if all(abs(track - drain) > 0.45 for track in track_x for drain in drains):
+            break
+    else:
+        raise SystemExit("no track grid stays clear of the drain joins")
+    cell_width = snap(max(track_x[-1] + TRACK_PITCH, plan.devices_end + 0.40))
+    # Lanes lie where no in-cell line runs below them: over the nmos, over
+    # the pmos and above it, each between two metal4 shields.
+    lanes = [snap(N_BOTTOM - 0.10), snap(plan.bus_y + 1.15), snap(plan.height - 1.00)]
+    shield_y = [0.0, snap(lanes[0] + 1.00), snap(lanes[1] - 1.00), snap(lanes[1] + 1.00), plan.height]
+    shield_x = [snap(riser_x + TRACK_PITCH * (slot + 0.5)) for slot in range(RINGS + 1)]
+
     columns = [None, *STAGE_ORDER, None]
     rows = [None, *RING_ORDER, None]
     width = len(columns) * cell_width
@@ -304,13 +374,13 @@ def build():
                 track[(ring, stage)] = column * cell_width + track_x[slot]
 
     dummy, _ = stage_cell(drawing, plan, "ccro_dummy", "dummy", cell_width)
+    enable, enable_pins = enable_cell(drawing, plan, cell_width)
     stages = {driven: stage_cell(drawing, plan, f"ccro_stage{'_reset' if driven else ''}", "stage", cell_width,
-                                 driven) for driven in (False, True)}
+                                 track_x[-1] + LANDING / 2, riser_x, driven) for driven in (False, True)}
 
-    # every main-input jumper as long as the longest hop
-    pad_x = stages[False][1]["main"]
-    jumper = max(abs(column * cell_width + pad_x - track[(ring, (stage - 1) % STAGES)])
-                 for column, stage in enumerate(columns) if stage is not None for ring in RING_ORDER)
+    # Every jumper runs two cells from its riser toward its source and on
+    # past it, or back past the riser for a hop of one cell.
+    jumper = 2 * cell_width
     enb_points = []
     reach = {node: [] for node in track}
     for row, ring in enumerate(rows):
@@ -323,48 +393,46 @@ def build():
         for column, stage in enumerate(columns):
             x0 = column * cell_width
             if ring is None or stage is None:
-                drawing.place(top, dummy, x0, origin, mirror)
+                drawing.place(top, enable if (row, column) == (0, 0) else dummy, x0, origin, mirror)
                 continue
             driven = RESET_DRIVEN[ring] == stage
             cell, pins = stages[driven]
             drawing.place(top, cell, x0, origin, mirror)
-            own = track[(ring, stage)]
+            far = x0 + track_x[-1]
 
-            # output bus out to the node's own track
-            drains = [x0 + drain for drain in pins["drains"]]
-            drawing.hwire(top, "m2", min(drains), max(drains + [own]), at(plan.bus_y))
-            drawing.via(top, 2, own, at(plan.bus_y))
+            # output bus up to the node's own track
+            own = track[(ring, stage)]
+            drawing.stack(top, own, at(plan.bus_y), 1, 2)
             reach[(ring, stage)].append(at(plan.bus_y))
 
             # coupling input from ring m-1 of the same column, in metal2
             source = track[((ring - 1) % RINGS, stage)]
             pad = x0 + pins["couple"]
             drawing.via(top, 1, pad, at(plan.pad_y))
-            drawing.hwire(top, "m2", pad, source, at(plan.pad_y))
+            drawing.hwire(top, "m2", pad, far, at(plan.pad_y))
             drawing.via(top, 2, source, at(plan.pad_y))
             reach[((ring - 1) % RINGS, stage)].append(at(plan.pad_y))
 
-            # Main input from stage s-1 of the same ring, in a metal4 lane.
-            # Every jumper has the same length, so every node carries the
-            # same wire whatever its hop.
+            # main input from stage s-1 of the same ring: riser and jumper
             source = track[(ring, (stage - 1) % STAGES)]
-            pad = x0 + pins["main"]
-            lane = at(N_BOTTOM + 0.40 + LANE_PITCH * STAGE_ORDER.index(stage))
-            drawing.stack(top, pad, at(plan.pad_y), 1, 2)
-            drawing.vwire(top, "m3", pad, at(plan.pad_y), lane)
-            drawing.via(top, 3, pad, lane)
+            riser = x0 + riser_x
+            lane = at(lanes[LANE_OF[stage]])
+            drawing.via(top, 2, riser, at(plan.main_y))
+            drawing.vwire(top, "m3", riser, at(lanes[0]), at(lanes[-1]), LINE)
+            drawing.via(top, 3, riser, lane)
             drawing.via(top, 3, source, lane)
             reach[(ring, (stage - 1) % STAGES)].append(lane)
-            ends = sorted((pad, source))
-            if source < pad:
-                ends[0] = ends[1] - jumper
+            if abs(source - riser) > cell_width * 1.5:
+                ends = (min(source, riser), max(source, riser))
+            elif source > riser:
+                ends = (source - jumper, source)
             else:
-                ends[1] = ends[0] + jumper
-            drawing.hwire(top, "m4", ends[0], ends[1], lane)
+                ends = (source, source + jumper)
+            drawing.hwire(top, "m4", ends[0], ends[1], lane, LINE)
 
             if driven:
                 point = (x0 + pins["reset"], at(plan.reset_pad_y))
-                drawing.stack(top, *point, 1, 4)
+                drawing.via(top, 1, *point)
                 enb_points.append(point)
 
     # Node tracks, each as long as the longest, with the pin at its top.
@@ -376,28 +444,43 @@ def build():
             high = low + length
         else:
             low = high - length
-        drawing.vwire(top, "m3", x, low, high)
+        drawing.vwire(top, "m3", x, low, high, LINE)
         drawing.pin(top, "m3", x, high, f"n_r{ring}_s{stage}")
 
-    # enable row under the array, mirrored so its vssa rail meets the array's
-    enable_plan = Plan(drawing, [(ENABLE_N, ENABLE_P)])
-    enable, pins = enable_cell(drawing, enable_plan, width)
-    drawing.place(top, enable, 0, 0, True)
-    enb = (pins["enb"], -enable_plan.bus_y)
-    drawing.stack(top, *enb, 2, 4)
-    spine = snap(cell_width / 2)
-    drawing.hwire(top, "m5", enb[0], spine, enb[1])
-    drawing.vwire(top, "m5", spine, enb[1], max(y for _, y in enb_points))
+    # Shields: metal3 between the node tracks of every column, down to each
+    # vssa rail, and metal4 between the lanes of every row, tied to the
+    # metal3 shields where they cross. A node wire then couples to ground
+    # and not to its neighbour, whatever that neighbour carries.
+    vssa_rails = [row * plan.height for row in range(0, len(rows) + 1, 2)]
+    shield_columns = [column * cell_width + x for column in range(len(columns)) for x in shield_x]
+    for x in shield_columns:
+        drawing.vwire(top, "m3", x, 0, height, LINE)
+        for y in vssa_rails:
+            drawing.stack(top, x, y, 1, 2)
+    for row, ring in enumerate(rows):
+        mirror = row % 2 == 1
+        origin = row * plan.height + (plan.height if mirror else 0)
+        for y in shield_y:
+            y = origin - y if mirror else origin + y
+            drawing.hwire(top, "m4", -STRAP_SPACE / 2 + LANDING, width, y, LINE)
+            for x in shield_columns:
+                drawing.via(top, 3, x, y)
+
+    # enb in metal2, up a spine left of the array and along each driven row
+    # under the reset pads, clear of the node wires
+    enb = (enable_pins["enb"], plan.bus_y)
+    spine = -STRAP_SPACE / 2
+    drawing.hwire(top, "m2", enb[0], spine, enb[1])
+    drawing.vwire(top, "m2", spine, enb[1], max(y for _, y in enb_points))
     for x, y in enb_points:
-        drawing.hwire(top, "m5", spine, x, y)
-    drawing.via(top, 1, pins["en"], -enable_plan.pad_y)
-    drawing.hwire(top, "m2", pins["en"], -STRAP_SPACE / 2, -enable_plan.pad_y)
-    drawing.pin(top, "m2", -STRAP_SPACE / 2, -enable_plan.pad_y, "en")
+        drawing.hwire(top, "m2", spine, x, y)
+    drawing.via(top, 1, enable_pins["en"], plan.pad_y)
+    drawing.square(top, "m2", enable_pins["en"], plan.pad_y, ISLAND)
+    drawing.pin(top, "m2", enable_pins["en"], plan.pad_y, "en")
 
     # Supply straps beyond both edges: vssa on the left, vddo on the right.
-    bottom = -enable_plan.height
+    bottom = 0.0
     rails = [(row * plan.height, "vssa" if row % 2 == 0 else "vddo") for row in range(len(rows) + 1)]
-    rails.append((bottom, "vddo"))
     left, right = -STRAP_SPACE - STRAP, width + STRAP_SPACE + STRAP
     for y, net in rails:
         drawing.box(top, "m1", left, y - RAIL, right, y + RAIL)
