@@ -10,7 +10,7 @@ PYTHON         ?= python3
 RTL      := rtl/tdc_cosim.sv rtl/tdc_logic.sv
 COSIM    := build/cosim/tdc_cosim.so
 
-.PHONY: all setup cosim test tdc counter ccro signoff clean
+.PHONY: all setup cosim test tdc counter ccro ccro-mismatch signoff clean
 
 all: cosim
 
@@ -53,6 +53,11 @@ counter: setup
 
 signoff: setup cosim
 	signoff run $(SIGNOFF_CONFIG)
+
+# ---------------------------------------------------------------- outside CI
+# 32 mismatch samples of the CCRO at typical, too long for CI
+ccro-mismatch: setup
+	signoff sim $(SIGNOFF_CONFIG) ccro --corner typical --samples 32 -j $(JOBS)
 
 clean:
 	rm -rf build

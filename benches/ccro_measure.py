@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import ccro  # noqa: E402
 from measure.edges import MeasureError  # noqa: E402
 
-FIGURES = ["lsb_ps", "spacing_min_lsb", "spacing_max_lsb", "lock_ns",
-           "ivddo_ma", "ccro_power_mw", "period_ps"]
+FIGURES = ["lsb_ps", "spacing_min_lsb", "spacing_max_lsb", "spacing_sigma_lsb", "lock_ns",
+           "ivddo_ma", "ccro_power_mw", "period_ps", "level_v"]
 
 
 def main():
@@ -29,7 +29,7 @@ def main():
             print(f"{name} = {figures[name]:.6g}")
 
     if figures["lock_ns"] is None:
-        print(f"ccro_measure: not locked in the intended mode over the {figures['run_ns']:.3g} ns run",
+        print(f"ccro_measure: does not settle in the intended mode within the {figures['run_ns']:.3g} ns run",
               file=sys.stderr)
         return 1
     return 0

@@ -7,12 +7,17 @@
 * the same stage of the previous ring, and a reset nmos. Every node carries the
 * same reset device so that every node sees the same load; only three are
 * driven, the rest have their gates tied low.
+* The kit's pmos mismatch is mostly its 2 nm length spread, which does not
+* shrink with area and moves the current 2.4 % at 0.13 um but 1.7 % at
+* 0.15 um. The nmos spread is mostly threshold, and its drive barely falls up
+* to 0.2 um, so both devices are drawn at 0.15 um. Two fingers share one drain,
+* which cuts the junction load on the node.
 .subckt ccro_stage main couple out pull_down_gate vddo vssa
-xmain_p  out main   vddo vddo sg13_lv_pmos w=3.2u  l=0.13u  $ 2x nmos width for equal edges
-xmain_n  out main   vssa vssa sg13_lv_nmos w=1.6u  l=0.13u  $ ~33 ps stage into the taps and wire
-xcoup_p  out couple vddo vddo sg13_lv_pmos w=0.8u  l=0.13u  $ k = 0.25 of main
-xcoup_n  out couple vssa vssa sg13_lv_nmos w=0.4u  l=0.13u  $ k = 0.25 of main
-xrst_n   out pull_down_gate vssa vssa sg13_lv_nmos w=4u l=0.13u  $ beats main and coupling pmos at fast_cold, where 2u left 0.6 V
+xmain_p  out main   vddo vddo sg13_lv_pmos w=4.4u  l=0.15u ng=2  $ 2 to 1 puts the duty error at vref between -0.05 and 0 LSB over the corners
+xmain_n  out main   vssa vssa sg13_lv_nmos w=2.2u  l=0.15u ng=2  $ T of 350 ps within 2.2 mW
+xcoup_p  out couple vddo vddo sg13_lv_pmos w=1.1u  l=0.15u        $ k = 0.25 of main
+xcoup_n  out couple vssa vssa sg13_lv_nmos w=0.55u l=0.15u        $ k = 0.25 of main
+xrst_n   out pull_down_gate vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2  $ holds 0.25 V against main and coupling pmos at fast_cold; 3u let slow_cold run
 .ends ccro_stage
 
 * ---------------------------------------------------------------- ring array

@@ -53,3 +53,23 @@ xla_p4   qb      q       vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ mirrors xl
 xla_n3   qb      out_p   la_qb   vssa sg13_lv_nmos w=0.6u  l=0.13u  $ mirrors xla_n1
 xla_n4   la_qb   q       vssa    vssa sg13_lv_nmos w=0.6u  l=0.13u  $ mirrors xla_n2
 .ends sampler
+
+* ---------------------------------------------------------------- input load
+* The sampler's load on its CCRO node while the window is closed: the gated
+* input stage alone, win held low. Used by the ccro bench in place of the
+* whole sampler.
+.subckt sampler_input d vdda vssa
+xin_pd   sense_p d       vdda    vdda sg13_lv_pmos w=0.45u l=0.13u  $ as in sampler
+xin_pw   sense_p vssa    vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ as in sampler, win low
+xin_nw   sense_p vssa    stack   vssa sg13_lv_nmos w=1.2u  l=0.13u  $ as in sampler, win low
+xin_nd   stack   d       vssa    vssa sg13_lv_nmos w=0.25u l=0.13u  $ as in sampler
+.ends sampler_input
+
+* ---------------------------------------------------------------- decision level
+* Stand-in for the decision level: one finger of each CCRO main device, so
+* the same finger widths and lengths, with its input tied to its output.
+* v(vref) is then the main inverter's switching threshold at every corner.
+.subckt sampler_reference vref vdda vssa
+xref_p   vref    vref    vdda    vdda sg13_lv_pmos w=2.2u  l=0.15u  $ one finger of the CCRO main pmos
+xref_n   vref    vref    vssa    vssa sg13_lv_nmos w=1.1u  l=0.15u  $ one finger of the CCRO main nmos
+.ends sampler_reference

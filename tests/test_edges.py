@@ -7,7 +7,7 @@ import unittest
 import numpy as np
 
 from measure.edges import MeasureError, crossings, read_wrdata, value_at
-from tests.scratch import temporary_file
+from tests.temporary_files import temporary_file
 
 
 class Crossings(unittest.TestCase):

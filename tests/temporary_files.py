@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# scratch.py  temporary input files for the tests
+# temporary_files.py  temporary input files for the tests
 # ----------------------------------------------------------------------------
 
 import os
