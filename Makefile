@@ -15,7 +15,7 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout test tdc counter ccro signoff clean
+.PHONY: all setup cosim layout test tdc counter ccro ccro-mismatch signoff clean
 
 all: cosim
 
@@ -67,6 +67,11 @@ counter: setup
 signoff: setup cosim layout
 	signoff run $(SIGNOFF_CONFIG)
 	signoff run signoff/ccro.toml
+
+# ---------------------------------------------------------------- outside CI
+# 32 mismatch samples of the CCRO at typical, too long for CI
+ccro-mismatch: setup
+	signoff sim $(SIGNOFF_CONFIG) ccro --corner typical --samples 32 -j $(JOBS)
 
 clean:
 	rm -rf build
