@@ -46,7 +46,7 @@ $(COSIM): $(RTL)
 # The kit's PCells compile Python at load time, so their caches go to build/.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/ccro.py
+$(LAYOUT): layout/ccro.py circuits/ccro.spice
 	mkdir -p build/layout
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/ccro.py $@
 
