@@ -9,6 +9,7 @@ ccro bench: free-running CCRO with its sampler inputs, tap buffers and wire load
 .include ../circuits/sampler.spice
 .include ../circuits/counter_mux.spice
 .include ../circuits/wire_loads.spice
+.include ccro_loads.spice
 
 .param vdd = 1.2
 
@@ -33,69 +34,7 @@ xccro_wires n_r0_s0 n_r0_s1 n_r0_s2 n_r0_s3 n_r0_s4 n_r1_s0 n_r1_s1 n_r1_s2 n_r1
 xreference vref vdda 0 sampler_reference
 
 * ---------------------------------------------------------------- node loads
-* A sampler whose window is closed loads its node with its input stage only.
-xin_r0_s0_start  n_r0_s0  vdda 0 sampler_input
-xin_r0_s0_stop   n_r0_s0  vdda 0 sampler_input
-xin_r0_s1_start  n_r0_s1  vdda 0 sampler_input
-xin_r0_s1_stop   n_r0_s1  vdda 0 sampler_input
-xin_r0_s2_start  n_r0_s2  vdda 0 sampler_input
-xin_r0_s2_stop   n_r0_s2  vdda 0 sampler_input
-xin_r0_s3_start  n_r0_s3  vdda 0 sampler_input
-xin_r0_s3_stop   n_r0_s3  vdda 0 sampler_input
-xin_r0_s4_start  n_r0_s4  vdda 0 sampler_input
-xin_r0_s4_stop   n_r0_s4  vdda 0 sampler_input
-xin_r1_s0_start  n_r1_s0  vdda 0 sampler_input
-xin_r1_s0_stop   n_r1_s0  vdda 0 sampler_input
-xin_r1_s1_start  n_r1_s1  vdda 0 sampler_input
-xin_r1_s1_stop   n_r1_s1  vdda 0 sampler_input
-xin_r1_s2_start  n_r1_s2  vdda 0 sampler_input
-xin_r1_s2_stop   n_r1_s2  vdda 0 sampler_input
-xin_r1_s3_start  n_r1_s3  vdda 0 sampler_input
-xin_r1_s3_stop   n_r1_s3  vdda 0 sampler_input
-xin_r1_s4_start  n_r1_s4  vdda 0 sampler_input
-xin_r1_s4_stop   n_r1_s4  vdda 0 sampler_input
-xin_r2_s0_start  n_r2_s0  vdda 0 sampler_input
-xin_r2_s0_stop   n_r2_s0  vdda 0 sampler_input
-xin_r2_s1_start  n_r2_s1  vdda 0 sampler_input
-xin_r2_s1_stop   n_r2_s1  vdda 0 sampler_input
-xin_r2_s2_start  n_r2_s2  vdda 0 sampler_input
-xin_r2_s2_stop   n_r2_s2  vdda 0 sampler_input
-xin_r2_s3_start  n_r2_s3  vdda 0 sampler_input
-xin_r2_s3_stop   n_r2_s3  vdda 0 sampler_input
-xin_r2_s4_start  n_r2_s4  vdda 0 sampler_input
-xin_r2_s4_stop   n_r2_s4  vdda 0 sampler_input
-
-* tap buffers, each into one transmission gate held off
-xbuf_r0_s0  n_r0_s0  tap_r0_s0  vddo_tap 0 counter_mux_tap
-xbuf_r0_s1  n_r0_s1  tap_r0_s1  vddo_tap 0 counter_mux_tap
-xbuf_r0_s2  n_r0_s2  tap_r0_s2  vddo_tap 0 counter_mux_tap
-xbuf_r0_s3  n_r0_s3  tap_r0_s3  vddo_tap 0 counter_mux_tap
-xbuf_r0_s4  n_r0_s4  tap_r0_s4  vddo_tap 0 counter_mux_tap
-xbuf_r1_s0  n_r1_s0  tap_r1_s0  vddo_tap 0 counter_mux_tap
-xbuf_r1_s1  n_r1_s1  tap_r1_s1  vddo_tap 0 counter_mux_tap
-xbuf_r1_s2  n_r1_s2  tap_r1_s2  vddo_tap 0 counter_mux_tap
-xbuf_r1_s3  n_r1_s3  tap_r1_s3  vddo_tap 0 counter_mux_tap
-xbuf_r1_s4  n_r1_s4  tap_r1_s4  vddo_tap 0 counter_mux_tap
-xbuf_r2_s0  n_r2_s0  tap_r2_s0  vddo_tap 0 counter_mux_tap
-xbuf_r2_s1  n_r2_s1  tap_r2_s1  vddo_tap 0 counter_mux_tap
-xbuf_r2_s2  n_r2_s2  tap_r2_s2  vddo_tap 0 counter_mux_tap
-xbuf_r2_s3  n_r2_s3  tap_r2_s3  vddo_tap 0 counter_mux_tap
-xbuf_r2_s4  n_r2_s4  tap_r2_s4  vddo_tap 0 counter_mux_tap
-xgate_r0_s0 tap_r0_s0  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r0_s1 tap_r0_s1  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r0_s2 tap_r0_s2  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r0_s3 tap_r0_s3  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r0_s4 tap_r0_s4  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r1_s0 tap_r1_s0  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r1_s1 tap_r1_s1  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r1_s2 tap_r1_s2  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r1_s3 tap_r1_s3  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r1_s4 tap_r1_s4  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r2_s0 tap_r2_s0  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r2_s1 tap_r2_s1  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r2_s2 tap_r2_s2  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r2_s3 tap_r2_s3  0 0 vddo_tap vddo_tap 0 counter_mux_gate
-xgate_r2_s4 tap_r2_s4  0 0 vddo_tap vddo_tap 0 counter_mux_gate
+xloads n_r0_s0 n_r0_s1 n_r0_s2 n_r0_s3 n_r0_s4 n_r1_s0 n_r1_s1 n_r1_s2 n_r1_s3 n_r1_s4 n_r2_s0 n_r2_s1 n_r2_s2 n_r2_s3 n_r2_s4 vddo_tap vdda 0 ccro_loads
 
 * ---------------------------------------------------------------- run
 .tran 5p 20n
