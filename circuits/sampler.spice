@@ -2,21 +2,42 @@
 * sampler.spice  gated StrongARM sampling flip-flop
 * ----------------------------------------------------------------------------
 
-* The input stage and its complementary copy are both NAND gates with win,
-* so while win is low both StrongARM inputs are parked high and d only moves
-* gates whose drains sit at a rail. Parking both inputs high also means that
-* the closing window never pushes an undecided StrongARM either way, because
-* it regenerates from its own imbalance with both input devices fully on.
-.subckt sampler d win clk q vdda vssa
-
 * ---------------------------------------------------------------- gated input
-xin_pd   sense_p d       vdda    vdda sg13_lv_pmos w=0.45u l=0.13u  $ d gate under 1.5 fF, sets the rise
-xin_pw   sense_p win     vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ only parks sense_p
-xin_nw   sense_p win     stack   vssa sg13_lv_nmos w=1.2u  l=0.13u  $ wide, so xin_nd alone sets the fall
+* The input stage is a NAND gate with win, so while win is low its output is
+* parked high and d only moves gates whose drains sit at a rail. The win
+* device sits next to the output so that stack stays at vssa while win is
+* low and d moves no charge onto the sense node.
+.subckt sampler_gate d win sense vdda vssa
+xin_pd   sense   d       vdda    vdda sg13_lv_pmos w=0.45u l=0.13u  $ d gate under 1.5 fF, sets the rise
+xin_pw   sense   win     vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ only parks sense
+xin_nw   sense   win     stack   vssa sg13_lv_nmos w=1.2u  l=0.13u  $ wide, so xin_nd alone sets the fall
 xin_nd   stack   d       vssa    vssa sg13_lv_nmos w=0.25u l=0.13u  $ d gate under 1.5 fF, balances xin_pd
+.ends sampler_gate
 
-* The win device sits next to sense_p so that stack stays at vssa while win
-* is low and d moves no charge onto the sense node.
+* ---------------------------------------------------------------- idle load
+* The whole load of one sampler on its CCRO node while the window is closed.
+.subckt sampler_input d vdda vssa
+xgate    d       vssa    parked  vdda vssa sampler_gate
+.ends sampler_input
+
+* ---------------------------------------------------------------- decision level
+* The CCRO main inverter (3.2u/1.6u, 2:1, L 0.13u) scaled by 1/4 with its
+* input tied to its output, so v(vref) is that inverter's switching
+* threshold at every corner. Tap crossings and sampler decisions are timed
+* at this level.
+.subckt sampler_reference vref vdda vssa
+xref_p   vref    vref    vdda    vdda sg13_lv_pmos w=0.8u  l=0.13u  $ CCRO main pmos over 4
+xref_n   vref    vref    vssa    vssa sg13_lv_nmos w=0.4u  l=0.13u  $ CCRO main nmos over 4
+.ends sampler_reference
+
+* ---------------------------------------------------------------- sampler
+* The complementary copy is also a NAND gate with win, so while win is low
+* both StrongARM inputs are parked high. Parking both inputs high also means
+* that the closing window never pushes an undecided StrongARM either way,
+* because it regenerates from its own imbalance with both input devices
+* fully on.
+.subckt sampler d win clk q vdda vssa
+xgate    d       win     sense_p vdda vssa sampler_gate
 
 * ---------------------------------------------------------------- complementary copy
 * The nmos input pair is nearly off below 0.6 V, so sense_n is made to rise
@@ -53,3 +74,13 @@ xla_p4   qb      q       vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ mirrors xl
 xla_n3   qb      out_p   la_qb   vssa sg13_lv_nmos w=0.6u  l=0.13u  $ mirrors xla_n1
 xla_n4   la_qb   q       vssa    vssa sg13_lv_nmos w=0.6u  l=0.13u  $ mirrors xla_n2
 .ends sampler
+
+* ---------------------------------------------------------------- strobe load
+* The gates that count samplers put on win and clk, for benches that stand
+* the rest of a bank half in with one instance.
+.subckt sampler_strobe_load win clk vdda vssa count=1
+xwin_p   vdda    win     vdda    vdda sg13_lv_pmos w={count*0.6u}  l=0.13u
+xwin_n   vssa    win     vssa    vssa sg13_lv_nmos w={count*1.8u}  l=0.13u
+xclk_n   vssa    clk     vssa    vssa sg13_lv_nmos w={count*2u}    l=0.13u
+xclk_p   vdda    clk     vdda    vdda sg13_lv_pmos w={count*1.2u}  l=0.13u
+.ends sampler_strobe_load
