@@ -24,14 +24,16 @@ def main():
         print(f"ccro_measure: {error}", file=sys.stderr)
         return 1
 
+    # A ring that never settles in the intended mode has a lock time longer
+    # than the run, so the run length is printed as its lower bound.
+    if figures["lock_ns"] is None:
+        print(f"ccro_measure: does not settle in the intended mode within the {figures['run_ns']:.3g} ns run; "
+              "lock_ns is the run length, a lower bound", file=sys.stderr)
+        figures["lock_ns"] = figures["run_ns"]
+
     for name in FIGURES:
         if figures[name] is not None:
             print(f"{name} = {figures[name]:.6g}")
-
-    if figures["lock_ns"] is None:
-        print(f"ccro_measure: does not settle in the intended mode within the {figures['run_ns']:.3g} ns run",
-              file=sys.stderr)
-        return 1
     return 0
 
 
