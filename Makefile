@@ -15,7 +15,7 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout test tdc counter ccro ccro-mismatch signoff clean
+.PHONY: all setup cosim layout layout-png test tdc counter ccro ccro-mismatch signoff clean
 
 all: cosim
 
@@ -49,6 +49,10 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/ccro.py circuits/ccro.spice
 	mkdir -p build/layout
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/ccro.py $@
+
+# The committed picture of the core; KLayout runs headless.
+layout-png: $(LAYOUT)
+	QT_QPA_PLATFORM=offscreen klayout -zz -rd gds=$(LAYOUT) -rd png=doc/ccro_layout.png -r layout/png.py
 
 # ---------------------------------------------------------------- tests
 test: setup cosim
