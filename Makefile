@@ -10,7 +10,7 @@ PYTHON         ?= python3
 RTL      := rtl/tdc_cosim.sv rtl/tdc_logic.sv
 COSIM    := build/cosim/tdc_cosim.so
 
-.PHONY: all setup cosim test tdc counter ccro signoff clean
+.PHONY: all setup cosim test tdc counter counter-corners ccro signoff clean
 
 all: cosim
 
@@ -50,6 +50,11 @@ ccro: setup
 
 counter: setup
 	signoff sim $(SIGNOFF_CONFIG) counter --corner $(CORNER) --at trim_code=0,1,2,3,4,5,6,7 -j $(JOBS)
+
+counter-corners: setup
+	for corner in typical slow_hot slow_cold fast_cold; do \
+	  $(MAKE) --no-print-directory counter CORNER=$$corner || exit 1; \
+	done
 
 signoff: setup cosim
 	signoff run $(SIGNOFF_CONFIG)
