@@ -15,7 +15,7 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout layout-png test tdc counter ccro ccro-mismatch signoff clean
+.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro ccro-mismatch signoff clean
 
 all: cosim
 
@@ -67,6 +67,11 @@ ccro: setup
 
 counter: setup
 	signoff sim $(SIGNOFF_CONFIG) counter --corner $(CORNER) --at trim_code=0,1,2,3,4,5,6,7 -j $(JOBS)
+
+counter-corners: setup
+	for corner in typical slow_hot slow_cold fast_cold; do \
+	  $(MAKE) --no-print-directory counter CORNER=$$corner || exit 1; \
+	done
 
 signoff: setup cosim layout
 	signoff run $(SIGNOFF_CONFIG)
