@@ -137,8 +137,8 @@ def windows(waves, window, clock, vdd):
 def counter_delay_range(waves, vdd, ring_rises, period, after):
     """Earliest and latest counter delay tau_c in LSB over every count bit
     transition after a time, from the counter bench's own measure."""
-    delays = counter.counter_delays(waves, vdd, ring_rises[ring_rises >= after], period / STEPS, after,
-                                    counter.WINDOW_CENTRE_LSB)
+    changes = counter.bit_changes(waves, vdd, after)
+    delays = counter.counter_delays(changes, ring_rises, period / STEPS, counter.WINDOW_CENTRE_LSB)
     every = np.concatenate(list(delays.values()))
     return float(np.min(every)), float(np.max(every))
 
