@@ -13,13 +13,13 @@ counter bench: CCRO, counter_mux and johnson_counter at one trim code
 
 * The default code is the typical trim code of trim/typical.txt.
 .param vdd       = 1.2
-.param trim_code = 4
+.param trim_code = 6
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
 .param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
 .param trim_bit2 = {floor(trim_code/4)}
 
-* 104 CCRO periods after en and a 3 ns lock, at each corner's period
-.param t_stop    = {vdd < 1.15 ? 66n : (vdd < 1.26 ? 43n : 30n)}
+* 104 periods of the drawn CCRO after en and a 3 ns lock, at each corner
+.param t_stop    = {vdd < 1.15 ? 76n : (vdd < 1.26 ? 50n : 35n)}
 
 * ---------------------------------------------------------------- supplies
 * The CCRO, the multiplexer and the counter share vddo on the die. They are
