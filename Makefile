@@ -15,7 +15,7 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro ccro-mismatch signoff clean
+.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro ccro-mismatch crossings signoff clean
 
 all: cosim
 
@@ -81,6 +81,15 @@ signoff: setup cosim layout
 # 32 mismatch samples of the CCRO at typical, too long for CI
 ccro-mismatch: setup
 	signoff sim $(SIGNOFF_CONFIG) ccro --corner typical --samples 32 -j $(JOBS)
+
+# Each block's shortest bench where the specification's ranges cross: fast
+# devices at 1.08 V and 125 C, and the drawn core at the opposite parasitic
+# corner of its devices. pulse_gen and tau_delay are read from the tdc bench.
+CROSSINGS := benches/crossings.toml
+
+crossings: setup cosim layout
+	signoff sim $(CROSSINGS) ccro sampler counter tdc --corner fast_hot_low -j $(JOBS) --out build/crossings/fast_hot_low
+	signoff sim $(CROSSINGS) ccro --corner slow_hot_bcs,fast_cold_wcs -j $(JOBS) --out build/crossings/parasitic
 
 clean:
 	rm -rf build
