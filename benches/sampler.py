@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# sampler.py  decision instants of one sampler on CCRO edges
+# sampler.py  decision instants of one tap comparator on CCRO edges
 # ----------------------------------------------------------------------------
 
 import os
@@ -16,47 +16,74 @@ sys.path.insert(0, ROOT)
 from measure import sampler                  # noqa: E402
 from measure.edges import MeasureError       # noqa: E402
 
+# ---------------------------------------------------------------- run plan
 # The print step is also ngspice's largest time step, as in the ccro bench.
 STEP = 5e-12
 STOP = 200e-9
-
-ENABLE = 0.2e-9
-FIRST_STROBE = 2.5e-9
 EDGE = 50e-12
+ENABLE = 0.2e-9
 
-# Strobes begin once v(vref) drifts less than this over one step, and the
-# span before them gives the sampler's idle current.
-READY_STEP = 0.5e-9
+# Strobes begin once the ring has run this long, its last two periods agree
+# within READY_PERIOD and v(vref) drifts less than READY_DRIFT over
+# READY_STEP. The span before them gives the units' idle current.
+FIRST_STROBE = 1.6e-9
+READY_RISES = 3
+CLEAN_PERIODS = 4
+READY_PERIOD = 1e-12
+READY_STEP = 0.3e-9
 READY_DRIFT = 0.5e-3
 LATEST_START = 20e-9
-IDLE = 0.5e-9
+IDLE = 0.3e-9
 
-# q is read this long before the next clk edge. Between strobes the start
-# input stays low for RECOVERY or RECOVERY_DELAYS strobe delays, whichever
-# is longer, so that the pulse generator's delay line is back at rest and
-# every window opens alike.
+# Each start pulse lasts HOLD clk-to-q delays of the strobe deck beyond its
+# clk edge, longer by SETTLE_STEP while the latch is still undecided, which
+# it is for a few hundred ps next to its decision instant. start then stays
+# low for RECOVERY_DELAYS strobe delays, which lets the pulse generator's
+# delay line come back to rest so that every window opens alike. q is read
+# GUARD before the next clk edge.
+HOLD = 1.5
+RECOVERY_DELAYS = 0.8
 GUARD = 20e-12
-RECOVERY = 250e-12
-RECOVERY_DELAYS = 1.5
-HOLD = 350e-12
+SETTLE_STEP = 50e-12
+SETTLE_STEPS = 20
+MOST_EVENTS = 24
 
-CALIBRATION = 8
-SETTLE_STEPS = 10
-MOST_EVENTS = 36
+# Both searches start this many LSB after the crossing of d, and then
+# APERTURE_LSB after the crossing of the sense nets that the strobe showed.
+# Once one direction has a bracket, the other starts at its middle, moved by
+# the difference of the two directions' sense-net crossings.
+FIRST_GUESS_LSB = -1.2
+APERTURE_LSB = -4.0
+FIRST_STEP = 2e-12
+SHARED_STEP = 0.4e-12
 
-# The falling search starts at the rising decision instant with this step.
-FINE_STEP = 2e-12
+# ---------------------------------------------------------------- strobe deck
+# A first strobe sets every latch, so that the idle span after it is free
+# of the power-up settling that weak keepers take. Three strobes on settled
+# latch inputs follow, own stage high then low then high, and a capacitance
+# fixture swings up and back down.
+STROBES = [0.15e-9, 2.0e-9, 3.4e-9, 4.8e-9]
+STROBE_WIDTH = 0.6e-9
+STROBE_STOP = 6.0e-9
+STROBE_IDLE = (1.6e-9, 1.95e-9)
+RAMPS = [(0.25e-9, 0.5e-9), (0.5e-9, 0.75e-9)]
 
-# The capacitance fixture swings up and back down in these spans.
-
-RAMPS = [(0.55e-9, 1.3e-9), (1.35e-9, 2.1e-9)]
-WAVES_FILE = "sampler_waves.txt"
-INCLUDES = ["circuits/wire_loads.spice", "circuits/sampler.spice"]
+RING_FILE = "sampler_waves.txt"
+STROBE_FILE = "sampler_strobe_waves.txt"
+INCLUDES = ["circuits/wire_loads.spice", "circuits/sampler.spice", "circuits/sample_bank.spice",
+            "benches/ccro_loads.spice"]
 
 NODES = [f"n_r{ring}_s{stage}" for ring in range(3) for stage in range(5)]
-DUT_NODE = "n_r0_s0"
-PROBES = ["v(n_r0_s0)", "v(vref)", "v(clk_s)", "v(q)", "v(n_r1_s0)",
-          "i(vsampler)", "i(vreference)", "v(cap_in)", "i(vcap)"]
+
+# Comparator under test: node A = n_r0_s0 (phase index 0), with its partner
+# half gates on n_r1_s3 (phase 7, falls 1 LSB before A rises) and n_r2_s2
+# (phase 8, falls 1 LSB after).
+NODE_A = "n_r0_s0"
+NODE_EARLY = "n_r1_s3"
+NODE_LATE = "n_r2_s2"
+RING_PROBES = ["v(n_r0_s0)", "v(vref)", "v(clk_s)", "v(q)", "v(own)", "v(partner)", "v(n_r1_s0)",
+               "i(vtaps)", "v(xdut.out_a)", "v(xdut.out_b)"]
+STROBE_PROBES = ["v(clk_s)", "v(q)", "i(vtaps)", "i(vcounter)", "v(cap_in)", "i(vcap)"]
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|interrupted due to error|"
                    r"unable to find|unknown subckt|too (few|many) parameters", re.I)
@@ -75,63 +102,125 @@ def environment():
         raise MeasureError(f"the signoff environment lacks {error}") from None
 
 
-def deck_lines(env):
-    """The ring with its loads, one start half of the bank and its strobes."""
-    vdd = env["vdd"]
-    nodes = " ".join(NODES)
-    ramp = f"pwl(0 0 100p {vdd})"
-    lines = [
+def common_lines(env):
+    """Models, cells, supplies, strobe path and the tap under test."""
+    ramp = f"pwl(0 0 100p {env['vdd']})"
+    return [
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
         *[f'.include "{os.path.join(ROOT, name)}"' for name in INCLUDES],
         "",
-        "* supplies from zero; the sampler and the reference are read apart",
+        "* supplies from zero; the tap under test and the counter sampler are",
+        "* read apart",
         f"vddo       vddo         0 {ramp}",
         f"vdda       vdda         0 {ramp}",
-        f"vsampler   vdda_sampler 0 {ramp}",
-        f"vreference vdda_ref     0 {ramp}",
+        f"vtaps      vdda_taps    0 {ramp}",
+        f"vcounter   vdda_counter 0 {ramp}",
         "",
-        "* enable and strobe through real source impedances; the strobe is",
-        "* placed by the search, so it starts far beyond the run",
+        "* strobe path: the start half's pulse generator, its tau chains, and",
+        "* the strobe inputs of the other 14 taps and 5 counter samplers of",
+        "* the half",
+        "rstart start_source start 50",
+        "xpulse start win_s clk_s vdda 0 pulse_gen_edge",
+        "xtau_clk clk_s clk_sb vdda 0 tau_delay_chain",
+        "xtau_win win_s win_sb vdda 0 tau_delay_chain",
+        "xwires_bank win_s clk_s win_sb clk_sb 0 0 0 0 0 wire_loads_bank",
+        "xstrobe_a win_s clk_s vdda 0 sampler_strobe_load taps=14 counters=5",
+        "xstrobe_b win_sb clk_sb vdda 0 sampler_strobe_load taps=0 counters=5",
+        "",
+        "* tap under test",
+        "xwire_own     own     0 sample_bank_sense_wire",
+        "xwire_partner partner 0 sample_bank_sense_wire",
+        "xdut own partner clk_s q vdda_taps 0 sampler_latch",
+    ]
+
+
+def ring_lines(env):
+    """The ring with its loads and the tap under test on its nodes."""
+    vdd = env["vdd"]
+    nodes = " ".join(NODES)
+    lines = common_lines(env) + [
+        f"xown   {NODE_A}     win_s own     vdda_taps 0 sampler_gate",
+        f"xearly {NODE_EARLY} win_s partner vdda_taps 0 sampler_half_gate",
+        f"xlate  {NODE_LATE}  win_s partner vdda_taps 0 sampler_half_gate",
+        "",
+        "* enable through a real source impedance; the strobe is placed by the",
+        "* search, so it starts far beyond the run",
         f"ven    en_source    0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 50e-12:.6g} {vdd})",
         "ren    en_source    en 1k",
         f"vstart start_source 0 pulse(0 {vdd} 1 {EDGE:.6g} {EDGE:.6g} 1n 2)",
-        "rstart start_source start 50",
-        "",
-        "* strobes and their loads",
-        "xpulse start win_s clk_s vdda 0 pulse_gen_edge",
-        "xtau clk_s win_s 0 0 clk_sb win_sb clk_pb win_pb vdda 0 tau_delay",
-        "xwires_bank win_s clk_s win_sb clk_sb 0 0 win_pb clk_pb 0 wire_loads_bank",
         "",
         "* decision level",
-        "xreference vref vdda_ref 0 sampler_reference",
+        "xreference vref vdda 0 sampler_reference",
         "",
         "* ring",
         f"xccro en {nodes} vddo 0 ccro",
         f"xwires_ccro {nodes} 0 wire_loads_ccro",
         "",
+        "* Every other node carries the ccro bench's load. The three nodes of",
+        "* the tap carry the start half's other stages, idle, the stop half's",
+        "* idle load and the counter path's node load.",
+        f"xidle_a1 {NODE_A}     0 idle_a1 vdda 0 sampler_half_gate",
+        f"xidle_a2 {NODE_A}     0 idle_a2 vdda 0 sampler_half_gate",
+        f"xidle_e1 {NODE_EARLY} 0 idle_e1 vdda 0 sampler_gate",
+        f"xidle_e2 {NODE_EARLY} 0 idle_e2 vdda 0 sampler_half_gate",
+        f"xidle_l1 {NODE_LATE}  0 idle_l1 vdda 0 sampler_gate",
+        f"xidle_l2 {NODE_LATE}  0 idle_l2 vdda 0 sampler_half_gate",
     ]
-    lines += ["", "* start half of the bank: the sampler under test on n_r0_s0, and the",
-              "* strobe inputs of the other 19 samplers of the half"]
-    lines.append(f"xdut {DUT_NODE} win_s clk_s q vdda_sampler 0 sampler")
-    lines.append("xstrobe_a win_s clk_s vdda 0 sampler_strobe_load count=19")
-    lines.append("xstrobe_b win_sb clk_sb vdda 0 sampler_strobe_load count=5")
-    lines += ["", "* the other start samplers' and the idle stop half's inputs, and the",
-              "* counter path's tap buffers"]
     for node in NODES:
         tag = node[2:]
-        if node != DUT_NODE:
-            lines.append(f"xstart_{tag} {node} vdda 0 sampler_input")
-        lines.append(f"xstop_{tag} {node} vdda 0 sampler_input")
-        lines.append(f"xbuf_{tag} {node} tap_{tag} vddo 0 counter_mux_tap")
-        lines.append(f"xgate_{tag} tap_{tag} 0 0 vddo vddo 0 counter_mux_gate")
+        if node in (NODE_A, NODE_EARLY, NODE_LATE):
+            lines.append(f"xstop_{tag} {node} vdda 0 sampler_input")
+            lines.append(f"xtap_{tag}  {node} vddo 0 counter_mux_node_load")
+        else:
+            lines.append(f"xload_{tag} {node} vddo vdda 0 ccro_node_load")
+    lines += ["", f".tran {STEP:.6g} {STOP:.6g}"]
+    return lines
+
+
+def pulses(times, vdd, width):
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time:.6g} 0", f"{time + EDGE:.6g} {vdd}", f"{time + EDGE + width:.6g} {vdd}",
+                   f"{time + 2 * EDGE + width:.6g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def strobe_lines(env):
+    """The tap under test on settled inputs, a counter sampler and the
+    capacitance fixture, strobed once to set them and then three times."""
+    vdd = env["vdd"]
+    lines = common_lines(env)
+    steps_own = ["0 0"]
+    steps_partner = [f"0 {vdd}"]
+    high = True
+    for time in STROBES[1:]:
+        swing = time - 0.6e-9
+        previous = (0.0, vdd) if high else (vdd, 0.0)
+        steps_own += [f"{swing:.6g} {previous[0]}", f"{swing + EDGE:.6g} {vdd if high else 0}"]
+        steps_partner += [f"{swing:.6g} {previous[1]}", f"{swing + EDGE:.6g} {0 if high else vdd}"]
+        high = not high
     lines += [
+        "xown   d_own     win_s own     vdda_taps 0 sampler_gate",
+        "xearly d_partner win_s partner vdda_taps 0 sampler_half_gate",
+        "xlate  d_partner win_s partner vdda_taps 0 sampler_half_gate",
+        "",
+        "* node levels through 1 kohm, with 50 ps edges",
+        f"vown     own_source     0 pwl({' '.join(steps_own)})",
+        "rown     own_source     d_own 1k",
+        f"vpartner partner_source 0 pwl({' '.join(steps_partner)})",
+        "rpartner partner_source d_partner 1k",
+        "",
+        f"vstart start_source 0 {pulses(STROBES, vdd, STROBE_WIDTH)}",
+        "",
+        "* counter sampler on a steady count bit",
+        "xcounter vdda win_s clk_s q_counter vdda_counter 0 sampler",
         "",
         "* input capacitance fixture",
-        f"vcap cap_in 0 pwl(0 0 0.6n 0 0.7n {vdd} 1.4n {vdd} 1.5n 0)",
+        f"vcap cap_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.6n {vdd} 0.7n 0)",
         "xcap cap_in vdda 0 sampler_input",
         "",
-        f".tran {STEP:.6g} {STOP:.6g}",
+        f".tran {STEP:.6g} {STROBE_STOP:.6g}",
     ]
     return lines
 
@@ -185,79 +274,138 @@ class Session:
 class Plan:
     """Places each start edge so that clk meets d at a chosen offset.
 
-    The sampler's own input stage loads its node while the window is open,
-    so a crossing of d can come a little off its free-running time. The
-    error of the last strobe in the same direction is taken off the next
-    placement; every offset that counts is measured afterwards.
+    The crossing of d is predicted from the last one and the period. The
+    open window loads the nodes a little differently, so the real crossing
+    comes slightly off that prediction; the error of the last strobe in the
+    same direction is added to the next prediction. Every offset that counts
+    is measured afterwards.
     """
 
-    def __init__(self, session, folder, vdd):
+    def __init__(self, session, folder, vdd, delay, hold):
         self.session, self.folder, self.vdd = session, folder, vdd
-        self.delay = 300e-12
-        self.width = 500e-12
+        self.hold = hold
+        # The start to clk delay differs by a fraction of a ps between the
+        # two directions, because the sense nets that the clk edge couples
+        # into sit differently, so each direction keeps its own.
+        self.delay = {1: delay, -1: delay}
         self.next_free = 0.0
-        self.kick = {1: 0.0, -1: 0.0}
+        self.drift = {1: 0.0, -1: 0.0}
         self.waves = None
+        self.spans = []
 
     def read(self):
-        self.session.send(f"wrdata {WAVES_FILE} " + " ".join(PROBES))
-        self.waves = sampler.read(os.path.join(self.folder, WAVES_FILE))
+        self.session.send(f"wrdata {RING_FILE} " + " ".join(RING_PROBES))
+        self.waves = sampler.read_ring(os.path.join(self.folder, RING_FILE))
         return self.waves
 
     def period(self):
-        edges = sampler.d_crossings(self.waves, 1)
-        if len(edges) < 4:
+        """The ring period from its latest periods in both directions that no
+        strobe window overlaps. Each strobe shifts the ring's phase a
+        little, so a period across a strobe would carry that shift into the
+        prediction."""
+        clean = []
+        for direction in (1, -1):
+            edges = sampler.d_crossings(self.waves, direction)
+            for first, second in zip(edges[:-1], edges[1:]):
+                if not any(first < end and second > begin for begin, end in self.spans):
+                    clean.append((second, second - first))
+        if len(clean) < 2:
             raise MeasureError("d has not crossed the level often enough to predict it")
-        return float(np.mean(np.diff(edges[-4:])))
+        clean.sort()
+        return float(np.mean([length for _, length in clean[-CLEAN_PERIODS:]]))
+
+    def crossing(self, direction, offset):
+        """The first crossing of d in one direction that a strobe can still
+        meet at that offset."""
+        period = self.period()
+        last = sampler.d_crossings(self.waves, direction)[-1]
+        earliest = max(self.next_free, self.waves["d"][0][-1] + 20e-12)
+        steps = np.ceil((earliest + self.delay[direction] - offset - self.drift[direction] - last) / period)
+        return last + max(steps, 1) * period + self.drift[direction]
 
     def strobe(self, direction, offset):
         """One event with clk offset from a crossing of d, read back once q holds."""
-        period = self.period()
-        last = sampler.d_crossings(self.waves, direction)[-1]
-        aim = offset - self.kick[direction]
-        earliest = max(self.next_free, self.waves["d"][0][-1] + 20e-12)
-        steps = np.ceil((earliest + self.delay - aim - last) / period)
-        crossing = last + max(steps, 1) * period
-        start = crossing + aim - self.delay
+        predicted = self.crossing(direction, offset)
+        start = predicted + offset - self.delay[direction]
+        width = self.delay[direction] + self.hold
         self.session.send(f"alter @vstart[pulse] = [ 0 {self.vdd} {start:.6g} {EDGE:.6g} {EDGE:.6g} "
-                          f"{self.width:.6g} 2 ]")
-        self.session.advance(start + self.width + 2 * EDGE + GUARD)
-        self.read()
-
-        # a decision close to the metastable point settles late
+                          f"{width:.6g} 2 ]")
+        # A decision close to the metastable point settles late, so start is
+        # held high, and with it clk, until the latch has resolved.
         for _ in range(SETTLE_STEPS):
-            time, q = self.waves["q"]
-            if min(q[-1], self.vdd - q[-1]) < sampler.RAIL * self.vdd:
-                break
-            self.session.advance(time[-1] + 200e-12)
+            self.session.advance(start + width)
             self.read()
+            if sampler.resolved(self.waves, self.vdd):
+                break
+            width += SETTLE_STEP
+            self.session.send(f"alter @vstart[pulse] = [ 0 {self.vdd} {start:.6g} {EDGE:.6g} {EDGE:.6g} "
+                              f"{width:.6g} 2 ]")
+        else:
+            raise MeasureError(f"the latch did not resolve within {SETTLE_STEPS} steps of the strobe at "
+                               f"{start * 1e9:.4g} ns")
+        self.session.advance(start + width + 2 * EDGE + GUARD)
+        self.read()
 
         edges = sampler.clk_edges(self.waves, self.vdd)
         edges = edges[edges > start]
         if len(edges) != 1:
             raise MeasureError(f"the strobe at {start * 1e9:.4g} ns gave {len(edges)} clk edges")
-        self.delay = edges[0] - start
-        self.width = max(self.width, self.delay + HOLD)
-        self.next_free = start + self.width + max(RECOVERY, RECOVERY_DELAYS * self.delay)
-        actual = sampler.nearest(sampler.d_crossings(self.waves, direction), edges[0])
-        self.kick[direction] = (edges[0] - actual) - aim
-        return edges[0] - actual
+        self.delay[direction] = edges[0] - start
+        self.next_free = start + width + 2 * EDGE + RECOVERY_DELAYS * self.delay[direction]
+        self.spans.append((start, self.next_free))
+        actual = sampler.nearest(sampler.d_crossings(self.waves, direction), predicted)
+        self.drift[direction] += actual - predicted
+        self.session.log.write(f"# strobe {direction:+d} delay {self.delay[direction] * 1e12:.3f} ps aim {offset * 1e12:.3f} ps, got {(edges[0] - actual) * 1e12:.3f} ps, "
+                               f"crossing {(actual - predicted) * 1e12:+.3f} ps off\n")
 
 
 def ready(waves):
-    """Whether d has crossed the level a few times and v(vref) holds still."""
+    """Whether the ring's period has settled and v(vref) holds still."""
     time, vref = waves["vref"]
-    if len(sampler.d_crossings(waves, 1)) < 5 or time[-1] < READY_STEP:
+    rises = sampler.d_crossings(waves, 1)
+    if len(rises) < READY_RISES or time[-1] < READY_STEP:
+        return False
+    if abs(np.diff(rises[-3:], 2)[0]) > READY_PERIOD:
         return False
     before = float(np.interp(time[-1] - READY_STEP, time, vref))
     return abs(vref[-1] - before) < READY_DRIFT
 
 
-def search(session, folder, vdd):
+def middle(records):
+    """Middle of a direction's bracket, or None while it has none."""
+    low, high = sampler.bracket(records)
+    if low is None or high is None:
+        return None
+    return (low + high) / 2
+
+
+def next_offsets(waves, found, vdd, period):
+    """The next clk offset of each direction still searching."""
+    records = sampler.search_records(found)
+    sense = {direction: sampler.sense_offsets(waves, found, vdd, period, direction) for direction in (1, -1)}
+    offsets = {}
+    for direction in (1, -1):
+        other = -direction
+        guess, step = FIRST_GUESS_LSB * period / sampler.SLOTS, FIRST_STEP
+        if sense[direction]:
+            guess = float(np.median(sense[direction])) + APERTURE_LSB * period / sampler.SLOTS
+        shared = middle(records[other])
+        if shared is not None:
+            guess, step = shared, SHARED_STEP
+            if sense[direction] and sense[other]:
+                guess += float(np.median(sense[direction]) - np.median(sense[other]))
+        offset = sampler.next_offset(records[direction], guess, step)
+        if offset is not None:
+            offsets[direction] = offset
+    return offsets
+
+
+def search(session, folder, vdd, delay, hold):
     """Strobes until both decision instants are bracketed; returns the
-    waveforms and the time at which the strobes began."""
-    plan = Plan(session, folder, vdd)
-    session.send("set num_threads=1", "save " + " ".join(PROBES))
+    waveforms and the time at which the strobes began. delay is the start to
+    clk delay seen on the strobe deck."""
+    plan = Plan(session, folder, vdd, delay, hold)
+    session.send("set num_threads=1", "save " + " ".join(RING_PROBES))
     session.advance(FIRST_STROBE, first=True)
     plan.read()
 
@@ -270,49 +418,61 @@ def search(session, folder, vdd):
     start = plan.waves["d"][0][-1]
     plan.next_free = start
 
-    # clk in the middle of d's high or low half until q has moved both ways
-    for count in range(CALIBRATION):
-        level = 1 if count % 2 else -1
-        plan.strobe(level, plan.period() / 4)
-        found = sampler.events(plan.waves, vdd, plan.period(), GUARD, start)
-        moved = {event["q_after"] for event in found if not event["near"] and event["q_before"] != event["q_after"]}
-        if moved == {0, 1}:
-            break
-    else:
-        raise MeasureError(f"q did not move both ways in {CALIBRATION} strobes on a settled d")
-
-    guess = 0.0
-    for count in range(MOST_EVENTS):
-        found = sampler.events(plan.waves, vdd, plan.period(), GUARD, start)
-        records = sampler.search_records(found, plan.period())
-        rise = sampler.next_offset(records[1], guess)
-        if rise is not None:
-            plan.strobe(1, rise)
-            continue
-        guess = sampler.decision_instant(records[1])
-        fall = sampler.next_offset(records[-1], guess, FINE_STEP)
-        if fall is None:
+    # the two searches share the run; each strobe goes to the direction
+    # whose crossing comes first
+    for _ in range(MOST_EVENTS):
+        period = plan.period()
+        found = sampler.events(plan.waves, vdd, period, GUARD, start) if plan.waves["q"][0][-1] > start else []
+        found = [event for event in found if event["clk"] > start]
+        offsets = next_offsets(plan.waves, found, vdd, period)
+        if not offsets:
             return plan.waves, start
-        plan.strobe(-1, fall)
+        direction = min(offsets, key=lambda key: plan.crossing(key, offsets[key]))
+        plan.strobe(direction, offsets[direction])
     raise MeasureError(f"the decision instants were not found within {MOST_EVENTS} strobes")
+
+
+def strobe_run(env):
+    """The strobe deck, run once; returns its waveforms and the delay from
+    the first start edge to its clk edge."""
+    deck = os.path.join(env["folder"], "sampler_strobe.sp")
+    with open(deck, "w") as handle:
+        handle.write("* sampler bench, settled inputs\n" + "\n".join(strobe_lines(env)) + "\n.end\n")
+    session = Session(env["folder"], deck, os.path.join(env["folder"], "sampler_strobe_ngspice.log"))
+    try:
+        session.send("set num_threads=1", "save " + " ".join(STROBE_PROBES))
+        session.advance(STROBE_STOP - STEP, first=True)
+        session.send(f"wrdata {STROBE_FILE} " + " ".join(STROBE_PROBES))
+    finally:
+        session.close()
+    waves = sampler.read_strobe(os.path.join(env["folder"], STROBE_FILE))
+    edges = sampler.clk_edges(waves, env["vdd"])
+    if len(edges) == 0:
+        raise MeasureError("the strobe deck gave no clk edge")
+    return waves, float(edges[-1] - STROBES[-1])
 
 
 # ---------------------------------------------------------------- main
 def main():
     try:
         env = environment()
+        strobe_waves, delay = strobe_run(env)
+        strobe_figures, counter = sampler.measure_strobe(strobe_waves, env["vdd"], STROBE_IDLE, GUARD, RAMPS)
+
         deck = os.path.join(env["folder"], "sampler.sp")
         with open(deck, "w") as handle:
-            handle.write("* sampler bench\n" + "\n".join(deck_lines(env)) + "\n.end\n")
+            handle.write("* sampler bench\n" + "\n".join(ring_lines(env)) + "\n.end\n")
         session = Session(env["folder"], deck, os.path.join(env["folder"], "sampler_ngspice.log"))
         try:
-            waves, start = search(session, env["folder"], env["vdd"])
+            waves, start = search(session, env["folder"], env["vdd"], delay,
+                                  HOLD * strobe_figures["clk_to_q_ps"] * 1e-12)
         finally:
             session.close()
-        figures = sampler.measure(waves, env["vdd"], start - IDLE, (start - IDLE, start), GUARD, RAMPS)
+        ring_figures, tap = sampler.measure_ring(waves, env["vdd"], start - IDLE, (start - IDLE, start), GUARD)
     except MeasureError as error:
         print(f"sampler: {error}", file=sys.stderr)
         return 1
+    figures = {**ring_figures, **strobe_figures, "bank_power_uw": sampler.bank_power(tap, counter) * 1e6}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,23 +1,37 @@
 * ----------------------------------------------------------------------------
-* sampler.spice  gated StrongARM sampling flip-flop
+* sampler.spice  gated input stages and StrongARM latch
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- gated input
-* The input stage is a NAND gate with win, so while win is low its output is
-* parked high and d only moves gates whose drains sit at a rail. The win
-* device sits next to the output so that stack stays at vssa while win is
-* low and d moves no charge onto the sense node.
+* Half of a tap input stage, a NAND gate with win. While win is low its
+* output is parked high, the win nmos at the foot of the stack is off, and
+* d only moves charge between its own devices and the parked sense net,
+* never onto the CCRO node.
+.subckt sampler_half_gate d win sense vdda vssa
+xin_pd   sense   d       vdda    vdda sg13_lv_pmos w=0.15u l=0.13u  $ minimum, four halves on a node stay under 1.5 fF
+xin_pw   sense   win     vdda    vdda sg13_lv_pmos w=0.15u l=0.13u  $ only parks sense
+xin_nd   sense   d       stack   vssa sg13_lv_nmos w=0.15u l=0.13u  $ minimum, four halves on a node stay under 1.5 fF
+xin_nw   stack   win     vssa    vssa sg13_lv_nmos w=0.15u l=0.3u   $ long foot slows the fall, so the sense nets cross above mid-rail
+.ends sampler_half_gate
+
+* Both sense nets of a tap comparator are driven by two half gates, so they
+* have the same drive and load and cross at the same level at either edge
+* of the node. The own stage has both halves on one node.
 .subckt sampler_gate d win sense vdda vssa
-xin_pd   sense   d       vdda    vdda sg13_lv_pmos w=0.45u l=0.13u  $ d gate under 1.5 fF, sets the rise
-xin_pw   sense   win     vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ only parks sense
-xin_nw   sense   win     stack   vssa sg13_lv_nmos w=1.2u  l=0.13u  $ wide, so xin_nd alone sets the fall
-xin_nd   stack   d       vssa    vssa sg13_lv_nmos w=0.25u l=0.13u  $ d gate under 1.5 fF, balances xin_pd
+xhalf1   d       win     sense   vdda vssa sampler_half_gate
+xhalf2   d       win     sense   vdda vssa sampler_half_gate
 .ends sampler_gate
 
 * ---------------------------------------------------------------- idle load
-* The whole load of one sampler on its CCRO node while the window is closed.
+* The whole load of one bank half on a CCRO node while its window is closed:
+* the two halves of its own stage and one half in each of two partner nets.
+* The four halves are merged into one of each device, because all four sit
+* alike with win low.
 .subckt sampler_input d vdda vssa
-xgate    d       vssa    parked  vdda vssa sampler_gate
+xin_pd   parked  d       vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u
+xin_pw   parked  vssa    vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u
+xin_nd   parked  d       stack   vssa sg13_lv_nmos w=0.6u  l=0.13u
+xin_nw   stack   vssa    vssa    vssa sg13_lv_nmos w=0.6u  l=0.3u
 .ends sampler_input
 
 * ---------------------------------------------------------------- decision level
@@ -30,57 +44,75 @@ xref_p   vref    vref    vdda    vdda sg13_lv_pmos w=2.2u  l=0.15u  $ one finger
 xref_n   vref    vref    vssa    vssa sg13_lv_nmos w=1.1u  l=0.15u  $ one finger of the CCRO main nmos
 .ends sampler_reference
 
-* ---------------------------------------------------------------- sampler
-* The complementary copy is also a NAND gate with win, so while win is low
-* both StrongARM inputs are parked high. Parking both inputs high also means
-* that the closing window never pushes an undecided StrongARM either way,
-* because it regenerates from its own imbalance with both input devices
-* fully on.
-.subckt sampler d win clk q vdda vssa
-xgate    d       win     sense_p vdda vssa sampler_gate
+* ---------------------------------------------------------------- latch
+* q goes high when sense_b is above sense_a at the rising clk edge, and holds
+* until the next one.
+.subckt sampler_latch sense_a sense_b clk q vdda vssa
 
-* ---------------------------------------------------------------- complementary copy
-* The nmos input pair is nearly off below 0.6 V, so sense_n is made to rise
-* early (strong pmos, weak stack) and the crossing stays well above mid-rail.
-xcp_p    sense_n sense_p vdda    vdda sg13_lv_pmos w=2.0u  l=0.13u  $ fast rise, switches high on sense_p
-xcp_pw   sense_n win     vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ only parks sense_n
-xcp_nw   sense_n win     cstack  vssa sg13_lv_nmos w=0.6u  l=0.13u  $ weak stack keeps the glitch small when win opens
-xcp_n    cstack  sense_p vssa    vssa sg13_lv_nmos w=0.3u  l=0.13u  $ weak stack keeps the glitch small when win opens
-
-* ---------------------------------------------------------------- strongarm
-xsa_tail tail    clk     vssa    vssa sg13_lv_nmos w=2.0u  l=0.13u  $ 3u gave the same decision, more clk load
-xsa_inp  drain_p sense_p tail    vssa sg13_lv_nmos w=0.8u  l=0.13u  $ limited by the drive of the gated input
-xsa_inn  drain_n sense_n tail    vssa sg13_lv_nmos w=0.8u  l=0.13u  $ matches xsa_inp
-xsa_lnp  out_p   out_n   drain_p vssa sg13_lv_nmos w=1.0u  l=0.13u  $ wider only adds load on the outputs
-xsa_lnn  out_n   out_p   drain_n vssa sg13_lv_nmos w=1.0u  l=0.13u  $ matches xsa_lnp
-xsa_lpp  out_p   out_n   vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u  $ restores the losing output
-xsa_lpn  out_n   out_p   vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u  $ matches xsa_lpp
+* strongarm
+xsa_tail tail    clk     vssa    vssa sg13_lv_nmos w=3.0u  l=0.13u  $ wider loads clk and buys little
+xsa_ina  drain_a sense_a tail    vssa sg13_lv_nmos w=1.0u  l=0.13u  $ 0.4u decided 3 ps apart at the two edges
+xsa_inb  drain_b sense_b tail    vssa sg13_lv_nmos w=1.0u  l=0.13u  $ matches xsa_ina
+xsa_lna  out_a   out_b   drain_a vssa sg13_lv_nmos w=0.9u  l=0.13u  $ regenerates, little load on the outputs
+xsa_lnb  out_b   out_a   drain_b vssa sg13_lv_nmos w=0.9u  l=0.13u  $ matches xsa_lna
+xsa_lpa  out_a   out_b   vdda    vdda sg13_lv_pmos w=0.4u  l=0.13u  $ restores the losing output, light enough not to slow the fall
+xsa_lpb  out_b   out_a   vdda    vdda sg13_lv_pmos w=0.4u  l=0.13u  $ matches xsa_lpa
 
 * precharge
-xsa_rop  out_p   clk     vdda    vdda sg13_lv_pmos w=0.4u  l=0.13u  $ resets within the low phase
-xsa_ron  out_n   clk     vdda    vdda sg13_lv_pmos w=0.4u  l=0.13u  $ resets within the low phase
-xsa_rdp  drain_p clk     vdda    vdda sg13_lv_pmos w=0.2u  l=0.13u  $ clears the last decision from the drains
-xsa_rdn  drain_n clk     vdda    vdda sg13_lv_pmos w=0.2u  l=0.13u  $ clears the last decision from the drains
+xsa_roa  out_a   clk     vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u  $ resets within the low phase
+xsa_rob  out_b   clk     vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u  $ resets within the low phase
+xsa_rda  drain_a clk     vdda    vdda sg13_lv_pmos w=0.15u l=0.13u  $ clears the last decision from the drains
+xsa_rdb  drain_b clk     vdda    vdda sg13_lv_pmos w=0.15u l=0.13u  $ clears the last decision from the drains
 
-* ---------------------------------------------------------------- sr latch
-* out_p falls for a low d and out_n for a high d. Both gates are sized alike
-* because unequal loads on out_p and out_n shift the decision instant.
-xla_p1   q       out_n   vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ rise of q into 2 fF of logic input
-xla_p2   q       qb      vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ holds q high
-xla_n1   q       out_n   la_q    vssa sg13_lv_nmos w=0.6u  l=0.13u  $ 2-stack, weaker than xla_p1
-xla_n2   la_q    qb      vssa    vssa sg13_lv_nmos w=0.6u  l=0.13u  $ 2-stack, weaker than xla_p1
-xla_p3   qb      out_p   vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ mirrors xla_p1
-xla_p4   qb      q       vdda    vdda sg13_lv_pmos w=1.0u  l=0.13u  $ mirrors xla_p2
-xla_n3   qb      out_p   la_qb   vssa sg13_lv_nmos w=0.6u  l=0.13u  $ mirrors xla_n1
-xla_n4   la_qb   q       vssa    vssa sg13_lv_nmos w=0.6u  l=0.13u  $ mirrors xla_n2
+* output latch
+* Each output drives one inverter and one pull-up pmos. The precharge sets
+* the inverters alike every cycle, and a decision that moves q finds the
+* falling output's pmos with its drain low in either direction, so rising
+* and falling decisions see the same load. A load that differed between
+* them would move one decision against the other by a fraction of a ps.
+xsr_ia_p lower_q  out_a    vdda  vdda sg13_lv_pmos w=1.0u  l=0.13u  $ switches early as out_a starts to fall
+xsr_ia_n lower_q  out_a    vssa  vssa sg13_lv_nmos w=0.15u l=0.13u  $ minimum, only resets lower_q
+xsr_ib_p lower_qb out_b    vdda  vdda sg13_lv_pmos w=1.0u  l=0.13u  $ matches xsr_ia_p
+xsr_ib_n lower_qb out_b    vssa  vssa sg13_lv_nmos w=0.15u l=0.13u  $ matches xsr_ia_n
+xsr_qn   q        lower_q  vssa  vssa sg13_lv_nmos w=0.72u l=0.13u  $ pulls q down past the keeper
+xsr_qbn  qb       lower_qb vssa  vssa sg13_lv_nmos w=0.72u l=0.13u  $ matches xsr_qn
+xsr_qp   q        out_b    vdda  vdda sg13_lv_pmos w=0.9u  l=0.13u  $ raises q straight from out_b, one stage
+xsr_qbp  qb       out_a    vdda  vdda sg13_lv_pmos w=0.9u  l=0.13u  $ matches xsr_qp
+
+* keeper, holds q while both outputs are precharged
+xkp_q    q        qb       vdda  vdda sg13_lv_pmos w=0.15u l=0.13u  $ minimum, so the pull devices win at once
+xkn_q    q        qb       vssa  vssa sg13_lv_nmos w=0.15u l=0.13u
+xkp_qb   qb       q        vdda  vdda sg13_lv_pmos w=0.15u l=0.13u
+xkn_qb   qb       q        vssa  vssa sg13_lv_nmos w=0.15u l=0.13u
+.ends sampler_latch
+
+* ---------------------------------------------------------------- sampler
+* Single-ended sampler for the counter bits, whose edges come long before
+* the strobe. The complementary copy is also a NAND gate with win, so
+* while win is low both latch inputs are parked high.
+.subckt sampler d win clk q vdda vssa
+xgate    d       win     sense_a vdda vssa sampler_gate
+
+* complementary copy
+* The nmos input pair is nearly off below 0.6 V, so sense_b is made to rise
+* early (strong pmos, weak stack) and the crossing stays well above mid-rail.
+xcp_p    sense_b sense_a vdda    vdda sg13_lv_pmos w=2.0u  l=0.13u  $ fast rise, switches high on sense_a
+xcp_pw   sense_b win     vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ only parks sense_b
+xcp_nw   sense_b win     cstack  vssa sg13_lv_nmos w=0.6u  l=0.13u  $ weak stack keeps the glitch small when win opens
+xcp_n    cstack  sense_a vssa    vssa sg13_lv_nmos w=0.3u  l=0.13u  $ weak stack keeps the glitch small when win opens
+
+xlatch   sense_a sense_b clk     q       vdda vssa sampler_latch
 .ends sampler
 
 * ---------------------------------------------------------------- strobe load
-* The gates that count samplers put on win and clk, for benches that stand
-* the rest of a bank half in with one instance.
-.subckt sampler_strobe_load win clk vdda vssa count=1
-xwin_p   vdda    win     vdda    vdda sg13_lv_pmos w={count*0.6u}  l=0.13u
-xwin_n   vssa    win     vssa    vssa sg13_lv_nmos w={count*1.8u}  l=0.13u
-xclk_n   vssa    clk     vssa    vssa sg13_lv_nmos w={count*2u}    l=0.13u
-xclk_p   vdda    clk     vdda    vdda sg13_lv_pmos w={count*1.2u}  l=0.13u
+* The gates that tap units and counter samplers put on win and clk, for
+* benches that stand part of a bank half in with one instance. The widths
+* follow the half gates, the complementary copy and sampler_latch. With no
+* counter sampler a minimum device stands in for xwin_n.
+.subckt sampler_strobe_load win clk vdda vssa taps=1 counters=0
+xwin_p   vdda    win     vdda    vdda sg13_lv_pmos w={taps*0.6u + counters*0.6u}  l=0.13u
+xwin_f   vssa    win     vssa    vssa sg13_lv_nmos w={taps*0.6u + counters*0.3u}  l=0.3u
+xwin_n   vssa    win     vssa    vssa sg13_lv_nmos w={max(counters*0.6u, 0.15u)}  l=0.13u
+xclk_n   vssa    clk     vssa    vssa sg13_lv_nmos w={(taps + counters)*3.0u}     l=0.13u
+xclk_p   vdda    clk     vdda    vdda sg13_lv_pmos w={(taps + counters)*1.5u}     l=0.13u
 .ends sampler_strobe_load

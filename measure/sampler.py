@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sampler.py  decision instants, clk to q and level of one sampler
+# sampler.py  decision instants, clk to q and power of a tap comparator
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -8,26 +8,34 @@ from measure.edges import MeasureError, crossings, read_wrdata
 
 # ---------------------------------------------------------------- constants
 SLOTS = 30
-BANK_SAMPLERS = 50
 RATE = 100e6
 
-# wrdata columns of the bench, in its order
-WAVES = ["d", "vref", "clk", "q", "ring1", "i_sampler", "i_reference", "cap_in", "i_cap"]
+# Units of the whole bank.
+TAPS = 30
+COUNTERS = 20
+
+# wrdata columns of the bench's two decks, in their order
+RING_WAVES = ["d", "vref", "clk", "q", "sense_a", "sense_b", "ring1", "i_taps", "out_a", "out_b"]
+STROBE_WAVES = ["clk", "q", "i_taps", "i_counter", "cap_in", "i_cap"]
 
 # An event whose clk edge lies closer than this share of the period to a
 # crossing of d searches the decision instant; one farther off sees a
 # settled d and times clk to q.
 NEAR = 0.2
 
-# q must sit this close to a rail, as a share of vdd, where it is read.
+# q must sit this close to a rail, as a share of vdd, where it is read. The
+# latch counts as resolved once one output is that close to ground while the
+# other stands above RESOLVED of vdd; the weak restoring pmos brings the
+# losing output back to the rail only later.
 RAIL = 0.1
+RESOLVED = 0.5
 
 # Bracket of the decision instant that counts as found.
 RESOLUTION = 0.2e-12
 
-# Decisions may disagree with their order over this much. The sampler's
-# last decision moves its next one by a fraction of a ps (hysteresis), so a
-# bracket may close with the two sides overlapping.
+# Decisions may disagree with their order over this much. The comparator's
+# last decision moves its next one by a fraction of a ps (kickback left on
+# the sense nets), so a bracket may close with the two sides overlapping.
 OVERLAP = 0.5e-12
 
 # n_r1_s0 rises 20 of the 30 steps after n_r0_s0 in the intended mode.
@@ -36,16 +44,26 @@ PHASE_TOLERANCE = 0.1
 
 PERIOD_TOLERANCE = 0.02
 
-# v(vref) counts as settled within this share of its final value.
+# v(vref) counts as settled within this share of its mean.
 SETTLED = 0.01
 
-# First expansion step of a search with no bracket yet.
+# A crossing of the two sense nets counts only where both sit this far from
+# the rails, because both are parked at vdda while the window is closed.
+SENSE_SWING = 0.1
+
+# First expansion step of a search with no bracket yet, and the share of
+# RESOLUTION by which a guess that closed one side is tried on the other.
 FIRST_STEP = 8e-12
+GUESS_SPAN = 0.9
 
 
-# ---------------------------------------------------------------- reader
-def read(path):
-    return read_wrdata(path, WAVES)
+# ---------------------------------------------------------------- readers
+def read_ring(path):
+    return read_wrdata(path, RING_WAVES)
+
+
+def read_strobe(path):
+    return read_wrdata(path, STROBE_WAVES)
 
 
 # ---------------------------------------------------------------- ring
@@ -107,6 +125,12 @@ def q_level(waves, instant, vdd):
     raise MeasureError(f"q is {value:.3g} V at {instant * 1e9:.4g} ns, at no rail")
 
 
+def resolved(waves, vdd):
+    """Whether the StrongARM has decided at the end of the waves."""
+    last = sorted((waves["out_a"][1][-1], waves["out_b"][1][-1]))
+    return last[0] < RAIL * vdd and last[1] > RESOLVED * vdd
+
+
 def nearest(edges, instant):
     """The edge nearest to an instant, or None."""
     if len(edges) == 0:
@@ -136,6 +160,8 @@ def events(waves, vdd, period, guard, after=0.0):
             raise MeasureError(f"d does not cross v(vref) both ways around the clk edge at {edge * 1e9:.4g} ns")
         found.append({
             "clk": float(edge),
+            "rise": rise,
+            "fall": fall,
             "x_rise": edge - rise,
             "x_fall": edge - fall,
             "q_before": q_level(waves, before_at, vdd),
@@ -145,39 +171,75 @@ def events(waves, vdd, period, guard, after=0.0):
     return found
 
 
-def search_records(found, period):
+def direction_of(event):
+    """+1 where the event searches a rising crossing of d, -1 for a falling one."""
+    return 1 if abs(event["x_rise"]) <= abs(event["x_fall"]) else -1
+
+
+def search_records(found):
     """(x, after) pairs of the events near a crossing, for each direction.
 
-    after is true where the sampler saw d already across the level: q high
-    for a rising crossing, q low for a falling one.
+    after is true where the comparator saw d already across the level: q
+    high for a rising crossing, q low for a falling one.
     """
     records = {1: [], -1: []}
     for event in found:
         if not event["near"]:
             continue
-        if abs(event["x_rise"]) <= abs(event["x_fall"]):
+        if direction_of(event) > 0:
             records[1].append((event["x_rise"], event["q_after"] == 1))
         else:
             records[-1].append((event["x_fall"], event["q_after"] == 0))
     return records
 
 
-def clk_to_q(waves, found, vdd):
-    """Worse of the q rise and fall delays after clk over the settled events."""
+def clk_to_q(waves, vdd, guard, after):
+    """Worse of the q rise and fall delays after clk, over the strobes on
+    settled latch inputs that follow a setting strobe. q must move at every
+    strobe after the instant after, and both ways."""
     time, q = waves["q"]
+    edges = clk_edges(waves, vdd)
+    edges = edges[edges > after]
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} clk edges after the setting strobe, where at least 2 are needed")
     delays = {1: [], -1: []}
-    for event in found:
-        if event["near"] or event["q_before"] == event["q_after"]:
-            continue
-        direction = 1 if event["q_after"] else -1
-        edges = crossings(time, q, vdd / 2, direction)
-        edges = edges[edges > event["clk"]]
-        if len(edges) == 0:
-            raise MeasureError(f"q does not cross after the clk edge at {event['clk'] * 1e9:.4g} ns")
-        delays[direction].append(edges[0] - event["clk"])
+    for index, edge in enumerate(edges):
+        before = q_level(waves, edge - guard, vdd)
+        after_at = edges[index + 1] - guard if index + 1 < len(edges) else time[-1]
+        after_level = q_level(waves, after_at, vdd)
+        if before == after_level:
+            raise MeasureError(f"q did not move at the strobe at {edge * 1e9:.4g} ns")
+        direction = 1 if after_level else -1
+        crossed = crossings(time, q, vdd / 2, direction)
+        crossed = crossed[(crossed > edge) & (crossed < after_at)]
+        if len(crossed) == 0:
+            raise MeasureError(f"q does not cross after the clk edge at {edge * 1e9:.4g} ns")
+        delays[direction].append(crossed[0] - edge)
     if not delays[1] or not delays[-1]:
-        raise MeasureError("the settled events do not move q both ways, so clk to q is not known")
+        raise MeasureError("the strobes do not move q both ways, so clk to q is not known")
     return max(max(delays[1]), max(delays[-1]))
+
+
+# ---------------------------------------------------------------- sense nets
+def sense_offsets(waves, found, vdd, period, direction):
+    """Where sense_b crosses sense_a in the searching events of one direction,
+    relative to the crossing of d. sense_b rises through sense_a when d
+    rises and falls through it when d falls. Events whose window missed the
+    crossing give nothing."""
+    time, sense_a = waves["sense_a"]
+    _, sense_b = waves["sense_b"]
+    found_here = crossings(time, sense_b - sense_a, 0.0, direction)
+    value = np.interp(found_here, time, sense_a)
+    found_here = found_here[(value > SENSE_SWING * vdd) & (value < (1 - SENSE_SWING) * vdd)]
+    offsets = []
+    for event in found:
+        if not event["near"] or direction_of(event) != direction:
+            continue
+        origin = event["rise"] if direction > 0 else event["fall"]
+        close = found_here[np.abs(found_here - origin) < NEAR * period]
+        if len(close):
+            offsets.append(float(close[np.argmin(np.abs(close - origin))] - origin))
+    return offsets
 
 
 # ---------------------------------------------------------------- search
@@ -198,7 +260,9 @@ def next_offset(records, guess=0.0, step=FIRST_STEP):
     """The clk offset to try next, or None once the bracket is narrow enough.
 
     Without a bracket the search tries the guess, then steps outward from the
-    nearest decision, doubling each time, and then halves the bracket.
+    nearest decision, doubling each time. Inside a bracket, a guess that has
+    just closed one side is tried again just across it, and otherwise the
+    bracket is halved.
     """
     lo, hi = bracket(records)
     if lo is None and hi is None:
@@ -209,6 +273,11 @@ def next_offset(records, guess=0.0, step=FIRST_STEP):
         return max(guess, lo + step * 2 ** (len(records) - 1))
     if hi - lo <= RESOLUTION:
         return None
+    span = GUESS_SPAN * RESOLUTION
+    if records[-1][0] == hi == guess and hi - span > lo:
+        return hi - span
+    if records[-1][0] == lo == guess and lo + span < hi:
+        return lo + span
     return (lo + hi) / 2
 
 
@@ -216,26 +285,24 @@ def decision_instant(records):
     """Middle of the final bracket; fails unless it is narrow enough."""
     lo, hi = bracket(records)
     if lo is None or hi is None:
-        raise MeasureError("the search never saw the sampler decide both ways")
+        raise MeasureError("the search never saw the comparator decide both ways")
     if hi - lo > RESOLUTION:
         raise MeasureError(f"the decision instant is bracketed to {(hi - lo) * 1e12:.3f} ps only")
     return (lo + hi) / 2
 
 
 # ---------------------------------------------------------------- figures
-def settling(wave, span):
-    """Level of v(vref) over a (start, stop) span before the first strobe, and
-    the time from the supply ramp after which it stays within SETTLED of it."""
+def level(wave, span):
+    """Mean of v(vref) over a (start, stop) span before the first strobe,
+    failing unless it holds within SETTLED of that mean."""
     time, value = wave
     inside = (time >= span[0]) & (time <= span[1])
     if np.count_nonzero(inside) < 2:
         raise MeasureError("no samples of v(vref) before the first strobe")
-    final = float(np.mean(value[inside]))
-    before = time <= span[1]
-    outside = np.nonzero(np.abs(value[before] - final) > SETTLED * abs(final))[0]
-    if len(outside) and time[outside[-1]] >= span[0]:
+    mean = float(np.mean(value[inside]))
+    if np.max(np.abs(value[inside] - mean)) > SETTLED * abs(mean):
         raise MeasureError("v(vref) has not settled before the first strobe")
-    return final, float(time[outside[-1] + 1]) if len(outside) else float(time[0])
+    return mean
 
 
 def supply_power(waves, name, start, stop, vdd):
@@ -260,12 +327,27 @@ def input_capacitance(waves, start, stop, vdd):
     return charge / swing
 
 
-def measure(waves, vdd, settle, idle, guard, ramps):
-    """All figures of one run.
+def unit_power(waves, name, idle, active, strobes, vdd):
+    """(leakage, energy a strobe) of the units on one supply."""
+    if strobes < 1:
+        raise MeasureError("no strobes to share the supply energy among")
+    leakage = supply_power(waves, name, *idle, vdd)
+    power = supply_power(waves, name, *active, vdd)
+    return leakage, (power - leakage) * (active[1] - active[0]) / strobes
+
+
+def bank_power(tap, counter):
+    """Bank power at RATE from (leakage, energy a strobe) of one tap unit and
+    one counter sampler; every unit is strobed once a conversion."""
+    return TAPS * (tap[0] + tap[1] * RATE) + COUNTERS * (counter[0] + counter[1] * RATE)
+
+
+def measure_ring(waves, vdd, settle, idle, guard):
+    """Figures of the run on the ring.
 
     settle is when the ring is steady, idle a (start, stop) span before the
-    first strobe, guard the time before a clk edge at which q is read, and
-    ramps the (start, stop) spans of the capacitance fixture's swings.
+    first strobe, and guard the time before a clk edge at which q is read.
+    Returns the figures and the tap unit's (leakage, energy a strobe).
     """
     if not vdd > 0:
         raise MeasureError(f"supply of {vdd} V is not a supply")
@@ -273,35 +355,51 @@ def measure(waves, vdd, settle, idle, guard, ramps):
     period = ring_period(rises, settle)
     check_mode(waves, rises[rises > settle], period)
     lsb = period / SLOTS
-    level, level_settle = settling(waves["vref"], idle)
+    decision_level = level(waves["vref"], idle)
 
     found = events(waves, vdd, period, guard, idle[1])
-    records = search_records(found, period)
+    records = search_records(found)
     rise = decision_instant(records[1])
     fall = decision_instant(records[-1])
 
-    first, last = idle[1], waves["q"][0][-1]
-    if found[0]["clk"] < first:
+    active = (idle[1], waves["q"][0][-1])
+    if found[0]["clk"] < active[0]:
         raise MeasureError("a strobe falls inside the idle span")
-    leakage = supply_power(waves, "i_sampler", *idle, vdd)
-    active = supply_power(waves, "i_sampler", first, last, vdd)
-    energy = (active - leakage) * (last - first) / len(found)
-    reference = supply_power(waves, "i_reference", settle, last, vdd)
-    bank = BANK_SAMPLERS * (leakage + energy * RATE) + reference
+    tap = unit_power(waves, "i_taps", idle, active, len(found), vdd)
 
-    capacitance = np.mean([input_capacitance(waves, start, stop, vdd) for start, stop in ramps])
-
-    return {
+    figures = {
         "shift_max_lsb": abs(rise - fall) / lsb,
         "shift_rise_ps_0": rise * 1e12,
         "shift_fall_ps_0": fall * 1e12,
-        "clk_to_q_ps": clk_to_q(waves, found, vdd) * 1e12,
-        "level_v": level,
-        "reference_settle_ns": level_settle * 1e9,
+        "level_v": decision_level,
         "lsb_ps": lsb * 1e12,
-        "input_cap_ff": capacitance * 1e15,
-        "sampler_energy_fj": energy * 1e15,
-        "reference_power_uw": reference * 1e6,
-        "bank_power_uw": bank * 1e6,
+        "tap_energy_fj": tap[1] * 1e15,
         "events": len(found),
     }
+    return figures, tap
+
+
+def measure_strobe(waves, vdd, idle, guard, ramps):
+    """Figures of the run on settled inputs: clk to q, the counter sampler's
+    energy and the input capacitance. idle is a (start, stop) span free of
+    strobes, whose current counts as leakage, and every strobe after it
+    shares the energy; ramps are the (start, stop) spans of the capacitance
+    fixture's swings. Returns the figures and the counter sampler's
+    (leakage, energy a strobe)."""
+    if not vdd > 0:
+        raise MeasureError(f"supply of {vdd} V is not a supply")
+    edges = clk_edges(waves, vdd)
+    active = (idle[1], waves["q"][0][-1])
+    if np.any((edges > idle[0]) & (edges < idle[1])):
+        raise MeasureError("a strobe falls inside the idle span")
+    strobes = np.count_nonzero(edges > active[0])
+    if strobes == 0:
+        raise MeasureError("no strobe after the idle span")
+    counter = unit_power(waves, "i_counter", idle, active, strobes, vdd)
+    capacitance = np.mean([input_capacitance(waves, start, stop, vdd) for start, stop in ramps])
+    figures = {
+        "clk_to_q_ps": clk_to_q(waves, vdd, guard, idle[1]) * 1e12,
+        "input_cap_ff": capacitance * 1e15,
+        "counter_energy_fj": counter[1] * 1e15,
+    }
+    return figures, counter

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sampler_measure.py  decision instants, clk to q and level
+# test_sampler_measure.py  decision instants, clk to q and power
 # ----------------------------------------------------------------------------
 
 import os
@@ -25,7 +25,10 @@ RAMPS  = [(0.2e-9, 0.5e-9), (0.5e-9, 0.8e-9)]
 CAPACITANCE = 1.3e-15
 LEAKAGE     = 1e-6
 CHARGE      = 30e-15
-REFERENCE   = 20e-6
+
+STROBES      = [0.4e-9, 1.6e-9, 2.4e-9, 3.2e-9]
+STROBE_IDLE  = (0.9e-9, 1.5e-9)
+STROBE_STOP  = 4.0e-9
 
 
 # ---------------------------------------------------------------- synthetic runs
@@ -47,10 +50,32 @@ def pulses(time, starts, width, length=30e-12):
     return VDD * value
 
 
-def run(rise_shift=3e-12, fall_shift=-2e-12, q_rise=80e-12, q_fall=110e-12, offsets=None, level=LEVEL):
-    """Waveforms of a sampler that sees a rising d rise_shift after it
-    crosses the level and a falling d fall_shift after it, with q moving
-    q_rise or q_fall after clk."""
+def q_wave(time, clocks, decisions, q_rise, q_fall, start=0):
+    """q of a latch that takes each decision q_rise or q_fall after its clk."""
+    q = np.full(len(time), float(start))
+    state = start
+    for clock, new in zip(clocks, decisions):
+        if new != state:
+            delay = q_rise if new else q_fall
+            ramp = np.clip((time - clock - delay) / 20e-12 + 0.5, 0, 1)
+            q = np.where(time > clock, state + (new - state) * ramp, q)
+            state = new
+        q = np.where(time > clock + 200e-12, state, q)
+    return VDD * q
+
+
+def supply(time, clocks, leakage=LEAKAGE, charge=CHARGE):
+    """Supply current as ngspice gives it: steady leakage and a charge
+    drawn in the 50 ps after every clk edge."""
+    current = np.full(len(time), -leakage)
+    for clock in clocks:
+        current -= charge / 50e-12 * ((time > clock) & (time < clock + 50e-12))
+    return current
+
+
+def ring(rise_shift=3e-12, fall_shift=-2e-12, offsets=None, level=LEVEL):
+    """Waveforms of a tap that decides a rising d rise_shift after d crosses
+    the level and a falling d fall_shift after it."""
     time = np.arange(0, STOP, STEP)
     phase = 0.1e-9
     d = square(time, PERIOD, phase)
@@ -58,96 +83,109 @@ def run(rise_shift=3e-12, fall_shift=-2e-12, q_rise=80e-12, q_fall=110e-12, offs
     rises = phase + np.arange(0, STOP / PERIOD) * PERIOD
     falls = rises + PERIOD / 2
 
-    # calibration on the plateaus, then clk offsets around both crossings
+    # two strobes on the plateaus, then clk offsets around both crossings
     if offsets is None:
-        offsets = [(1, 0.25 * PERIOD), (-1, 0.25 * PERIOD), (1, 0.25 * PERIOD)]
+        offsets = [(1, 0.25 * PERIOD), (-1, 0.25 * PERIOD)]
         for shift, direction in ((rise_shift, 1), (fall_shift, -1)):
             for step in (-8e-12, 8e-12, -0.09e-12, 0.09e-12, -1e-12, 1e-12):
                 offsets.append((direction, shift + step))
-    clocks = []
+    clocks, decisions = [], []
     for index, (direction, offset) in enumerate(offsets):
-        crossings = rises if direction > 0 else falls
-        clocks.append(crossings[4 + 2 * index] + offset)
-    clk = pulses(time, clocks, 300e-12)
-
-    q = np.zeros_like(time)
-    state = 0
-    for clock in clocks:
+        clock = (rises if direction > 0 else falls)[5 + 2 * index] + offset
         rise = rises[np.argmin(np.abs(rises - clock))]
         fall = falls[np.argmin(np.abs(falls - clock))]
         if abs(clock - rise) < abs(clock - fall):
-            new = 1 if clock - rise > rise_shift else 0
+            decisions.append(1 if clock - rise > rise_shift else 0)
         else:
-            new = 0 if clock - fall > fall_shift else 1
-        if new != state:
-            delay = q_rise if new else q_fall
-            ramp = np.clip((time - clock - delay) / 20e-12 + 0.5, 0, 1)
-            q = np.where(time > clock, state + (new - state) * ramp, q)
-            state = new
-        q = np.where(time > clock + 200e-12, state, q)
-    q = VDD * q
+            decisions.append(0 if clock - fall > fall_shift else 1)
+        clocks.append(clock)
 
-    ring1 = square(time, PERIOD, phase + 20 / 30 * PERIOD)
-
-    # supplies: steady leakage, a charge at every clk edge, a steady reference
-    i_sampler = np.full(len(time), -LEAKAGE)
-    for clock in clocks:
-        i_sampler -= CHARGE / 50e-12 * ((time > clock) & (time < clock + 50e-12))
-    i_reference = np.full(len(time), -REFERENCE)
-
-    # capacitance fixture: one rise and one fall of 100 ps
-    cap_in = np.where(time < 0.5e-9, VDD * np.clip((time - 0.3e-9) / 100e-12, 0, 1),
-                      VDD * np.clip((0.7e-9 - time) / 100e-12, 0, 1))
-    i_cap = -CAPACITANCE * np.gradient(cap_in, time)
-
+    # sense nets cross 30 ps after d, and the latch outputs split after clk
+    sense_a = VDD - square(time, PERIOD, phase + 30e-12)
+    sense_b = square(time, PERIOD, phase + 30e-12)
+    out = pulses(time, clocks, 300e-12)
+    zero = np.zeros(len(time))
     return {
-        "d": (time, d), "vref": (time, vref), "clk": (time, clk), "q": (time, q), "ring1": (time, ring1),
-        "i_sampler": (time, i_sampler), "i_reference": (time, i_reference),
-        "cap_in": (time, cap_in), "i_cap": (time, i_cap),
+        "d": (time, d), "vref": (time, vref), "clk": (time, pulses(time, clocks, 300e-12)),
+        "q": (time, q_wave(time, clocks, decisions, 80e-12, 80e-12)),
+        "sense_a": (time, sense_a), "sense_b": (time, sense_b),
+        "ring1": (time, square(time, PERIOD, phase + 20 / 30 * PERIOD)),
+        "i_taps": (time, supply(time, clocks)), "out_a": (time, out), "out_b": (time, zero),
     }
 
 
-def measure(waves):
-    return sampler.measure(waves, VDD, SETTLE, IDLE, GUARD, RAMPS)
+def strobe(q_rise=80e-12, q_fall=110e-12, strobes=STROBES):
+    """Waveforms of the settled-input run: q set low by the first strobe,
+    then moved up, down and up."""
+    time = np.arange(0, STROBE_STOP, STEP)
+    clocks = [start + 0.3e-9 for start in strobes]
+    decisions = [0] + [1 - index % 2 for index in range(len(clocks) - 1)]
+    cap_in = np.where(time < 0.5e-9, VDD * np.clip((time - 0.3e-9) / 100e-12, 0, 1),
+                      VDD * np.clip((0.7e-9 - time) / 100e-12, 0, 1))
+    return {
+        "clk": (time, pulses(time, clocks, 300e-12)),
+        "q": (time, q_wave(time, clocks, decisions, q_rise, q_fall, start=1)),
+        "i_taps": (time, supply(time, clocks)),
+        "i_counter": (time, supply(time, clocks, leakage=2 * LEAKAGE, charge=CHARGE / 2)),
+        "cap_in": (time, cap_in), "i_cap": (time, -CAPACITANCE * np.gradient(cap_in, time)),
+    }
+
+
+def measure_ring(waves):
+    return sampler.measure_ring(waves, VDD, SETTLE, IDLE, GUARD)[0]
+
+
+def measure_strobe(waves):
+    return sampler.measure_strobe(waves, VDD, STROBE_IDLE, GUARD, RAMPS)
+
+
+def write(test, text):
+    handle, path = tempfile.mkstemp()
+    os.write(handle, text.encode())
+    os.close(handle)
+    test.addCleanup(os.remove, path)
+    return path
 
 
 # ---------------------------------------------------------------- figures
 class KnownAnswers(unittest.TestCase):
 
     def test_shifts_and_their_difference(self):
-        figures = measure(run(rise_shift=3e-12, fall_shift=-2e-12))
+        figures = measure_ring(ring(rise_shift=3e-12, fall_shift=-2e-12))
         self.assertAlmostEqual(figures["shift_rise_ps_0"], 3.0, delta=0.15)
         self.assertAlmostEqual(figures["shift_fall_ps_0"], -2.0, delta=0.15)
         self.assertAlmostEqual(figures["lsb_ps"], PERIOD / 30 * 1e12, delta=0.01)
         self.assertAlmostEqual(figures["shift_max_lsb"], 5.0 / (PERIOD / 30 * 1e12), delta=0.02)
 
     def test_difference_is_unsigned_in_both_orders(self):
-        early = measure(run(rise_shift=-4e-12, fall_shift=1e-12))["shift_max_lsb"]
-        late = measure(run(rise_shift=1e-12, fall_shift=-4e-12))["shift_max_lsb"]
+        early = measure_ring(ring(rise_shift=-4e-12, fall_shift=1e-12))["shift_max_lsb"]
+        late = measure_ring(ring(rise_shift=1e-12, fall_shift=-4e-12))["shift_max_lsb"]
         self.assertAlmostEqual(early, 5.0 / (PERIOD / 30 * 1e12), delta=0.02)
         self.assertAlmostEqual(late, early, delta=0.02)
 
+    def test_level_and_tap_energy(self):
+        figures, tap = sampler.measure_ring(ring(level=0.55), VDD, SETTLE, IDLE, GUARD)
+        self.assertAlmostEqual(figures["level_v"], 0.55, delta=1e-6)
+        self.assertAlmostEqual(figures["tap_energy_fj"], CHARGE * VDD * 1e15, delta=0.5)
+        self.assertAlmostEqual(tap[0], LEAKAGE * VDD, delta=1e-9)
+
     def test_clk_to_q_takes_the_worse_edge_in_both_orders(self):
-        slow_fall = measure(run(q_rise=80e-12, q_fall=110e-12))["clk_to_q_ps"]
-        slow_rise = measure(run(q_rise=110e-12, q_fall=80e-12))["clk_to_q_ps"]
+        slow_fall = measure_strobe(strobe(q_rise=80e-12, q_fall=110e-12))[0]["clk_to_q_ps"]
+        slow_rise = measure_strobe(strobe(q_rise=110e-12, q_fall=80e-12))[0]["clk_to_q_ps"]
         self.assertAlmostEqual(slow_fall, 110.0, delta=1.0)
         self.assertAlmostEqual(slow_rise, 110.0, delta=1.0)
 
-    def test_reference_settling_time(self):
-        waves = run()
-        time, _ = waves["vref"]
-        tau = 0.1e-9
-        waves["vref"] = (time, LEVEL * (1 - np.exp(-time / tau)))
-        figures = measure(waves)
-        self.assertAlmostEqual(figures["reference_settle_ns"], tau * np.log(100) * 1e9, delta=0.002)
-        self.assertAlmostEqual(figures["level_v"], LEVEL, delta=1e-4)
-
-    def test_level_capacitance_and_power(self):
-        figures = measure(run(level=0.55))
-        self.assertAlmostEqual(figures["level_v"], 0.55, delta=1e-6)
+    def test_capacitance_and_counter_energy(self):
+        figures, counter = measure_strobe(strobe())
         self.assertAlmostEqual(figures["input_cap_ff"], CAPACITANCE * 1e15, delta=0.01)
-        self.assertAlmostEqual(figures["reference_power_uw"], REFERENCE * VDD * 1e6, delta=0.01)
-        self.assertAlmostEqual(figures["sampler_energy_fj"], CHARGE * VDD * 1e15, delta=0.5)
+        self.assertAlmostEqual(figures["counter_energy_fj"], CHARGE / 2 * VDD * 1e15, delta=0.3)
+        self.assertAlmostEqual(counter[0], 2 * LEAKAGE * VDD, delta=1e-9)
+
+    def test_bank_power(self):
+        tap, counter = (1e-6, 40e-15), (2e-6, 10e-15)
+        expected = 30 * (1e-6 + 40e-15 * 100e6) + 20 * (2e-6 + 10e-15 * 100e6)
+        self.assertAlmostEqual(sampler.bank_power(tap, counter), expected, delta=1e-12)
+        self.assertNotAlmostEqual(sampler.bank_power(counter, tap), expected, delta=1e-6)
 
 
 # ---------------------------------------------------------------- search
@@ -183,6 +221,12 @@ class Search(unittest.TestCase):
         with self.assertRaises(MeasureError):
             sampler.decision_instant([(1e-12, True), (2e-12, True)])
 
+    def test_resolved_needs_one_output_down_and_the_other_up(self):
+        time = np.array([0.0, 1e-12])
+        for low, high, expected in ((0.05, 0.7, True), (0.7, 0.05, True), (0.3, 0.7, False), (0.05, 0.4, False)):
+            waves = {"out_a": (time, np.array([VDD, low * VDD])), "out_b": (time, np.array([VDD, high * VDD]))}
+            self.assertEqual(sampler.resolved(waves, VDD), expected)
+
     def test_wide_bracket_fails(self):
         with self.assertRaises(MeasureError):
             sampler.decision_instant([(0.0, False), (1e-12, True)])
@@ -193,41 +237,58 @@ class BadInput(unittest.TestCase):
 
     def test_missing_file_fails(self):
         with self.assertRaises(MeasureError):
-            sampler.read("/nonexistent/sampler_waves.txt")
+            sampler.read_ring("/nonexistent/sampler_waves.txt")
+        with self.assertRaises(MeasureError):
+            sampler.read_strobe("/nonexistent/sampler_strobe_waves.txt")
 
     def test_garbled_file_fails(self):
-        handle, path = tempfile.mkstemp()
-        os.write(handle, b"0 0.1 0 0.2\n1e-12 nope 1e-12 0.4\n")
-        os.close(handle)
-        self.addCleanup(os.remove, path)
+        row = " ".join(["1e-12 0.4"] * len(sampler.STROBE_WAVES))
+        path = write(self, row.replace("0.4", "nope", 1) + "\n")
         with self.assertRaises(MeasureError):
-            sampler.read(path)
+            sampler.read_strobe(path)
+
+    def test_truncated_file_fails(self):
+        row = " ".join(["1e-12 0.4"] * len(sampler.RING_WAVES))
+        path = write(self, row + "\n" + row[: len(row) // 2] + "\n")
+        with self.assertRaises(MeasureError):
+            sampler.read_ring(path)
 
     def test_q_between_rails_fails(self):
-        waves = run()
+        waves = ring()
         time, q = waves["q"]
         waves["q"] = (time, np.where(time > 6e-9, 0.5 * VDD, q))
         with self.assertRaises(MeasureError):
-            measure(waves)
+            measure_ring(waves)
 
     def test_ring_in_the_other_mode_fails(self):
-        waves = run()
+        waves = ring()
         time, _ = waves["ring1"]
         waves["ring1"] = (time, square(time, PERIOD, 0.1e-9 + 10 / 30 * PERIOD))
         with self.assertRaises(MeasureError):
-            measure(waves)
+            measure_ring(waves)
 
     def test_unsettled_reference_fails(self):
-        waves = run()
+        waves = ring()
         time, _ = waves["vref"]
         waves["vref"] = (time, LEVEL + 0.03 * time / IDLE[1])
         with self.assertRaises(MeasureError):
-            measure(waves)
+            measure_ring(waves)
 
     def test_search_without_a_bracket_fails(self):
-        offsets = [(1, 0.25 * PERIOD), (-1, 0.25 * PERIOD), (1, 0.25 * PERIOD), (1, 10e-12), (-1, 10e-12)]
+        offsets = [(1, 0.25 * PERIOD), (-1, 0.25 * PERIOD), (1, 10e-12), (-1, 10e-12)]
         with self.assertRaises(MeasureError):
-            measure(run(offsets=offsets))
+            measure_ring(ring(offsets=offsets))
+
+    def test_strobe_inside_the_idle_span_fails(self):
+        with self.assertRaises(MeasureError):
+            measure_strobe(strobe(strobes=[0.4e-9, 1.0e-9, 2.4e-9, 3.2e-9]))
+
+    def test_q_that_does_not_move_fails(self):
+        waves = strobe()
+        time, q = waves["q"]
+        waves["q"] = (time, np.where(time > 2.0e-9, VDD, q))
+        with self.assertRaises(MeasureError):
+            measure_strobe(waves)
 
 
 if __name__ == "__main__":
