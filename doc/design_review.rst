@@ -166,3 +166,65 @@ cases were worked on the design as it stands.
        70 ns.
      - tdc bench (the first conversion after the mask is valid); the logic
        bench case with en rising just before a clk edge is *pending*.
+
+4. Findings of the review of the first cut
+==========================================
+
+The review of the first cut found six faults, C1 to C6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A sampler's rising-minus-falling decision shift was −9.2 ps at
+       fast_cold and +9.7 ps at slow_hot.
+     - Breaks the dnl row
+     - Each tap compares its node's gated stage with a partner net from
+       the two nodes that fall 1 LSB before and after it rises, through
+       identical half gates.
+     - sampler bench and the sampler_shift row, 8 samples at every
+       corner. Still open: 0.455 LSB at typical and 0.526 LSB at
+       slow_hot, and no figure at slow_cold (*pending*).
+   * - C2
+     - No trim code held both counter-delay margins at every corner, and
+       τc spread over 3.8 LSB at slow_cold.
+     - Breaks the trim rule
+     - One precharge header a flip-flop, a balanced NAND and NOR tree,
+       τ of 0.404 to 0.407 T, trim code 6.
+     - tau_c_margin_low and tau_c_margin_high rows at every corner; start
+       and stop switch-over rows; counter bench at all eight codes and
+       four corners (README). The path is still 32.5 to 36.0 LSB, not
+       under half a period.
+   * - C3
+     - The lock measure failed a locked ring whose spacing left the
+       row's range.
+     - The lock row did not measure lock
+     - Lock is the intended order held to the end with every spacing
+       settled within 0.05 LSB.
+     - Unit tests of the lock measure (1.55 LSB spacing locks; 0.1 LSB a
+       period drift does not).
+   * - C4
+     - Tap spacing under mismatch reached 0.554 to 1.512 LSB.
+     - Breaks the tap spacing rows
+     - Duty cycle at the decision level, main devices at 0.15 um in two
+       fingers.
+     - tap spacing rows over 8 samples at every corner on the extracted
+       core; ``make ccro-mismatch`` (32 samples at typical).
+   * - C5
+     - The clean-clone CI took 62 minutes.
+     - Budget
+     - T, τc and τ read from the whole run, first conversion after the
+       mask, idle sampler load in the ccro bench, xtrtol of 7, KLU.
+     - The CPU table of the README. The whole clean-clone run after
+       these changes was not repeated in this release.
+   * - C6
+     - Bench decks named a kit path of one machine.
+     - Portability
+     - No model line in a committed deck.
+     - ``tests/test_decks.py`` over every committed deck.

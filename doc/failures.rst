@@ -162,26 +162,140 @@ the supplies up Newton found no solution. The benches now raise both
 supplies from zero in 100 ps before en rises, so the operating point is the
 trivial one, and the run at slow_cold took 3.5 minutes like the others.
 
-17. Counter stopped at slow_cold, then late there (open)
-========================================================
+17. Counter stopped at slow_cold, then late there
+=================================================
 
 In the first tdc run at slow_cold, with the 2 um CCRO reset and the
 supplies up at the operating point, the counter bits never rose above
 0.37 V and the bench stopped without a code. After the supply ramp and the
 4 um reset the counter counts at slow_cold, but its delay spreads from 5.3
 to 9.1 LSB over the five bits, so tau - m - tau_c is -0.13 LSB. The four
-conversions of that run were still correct. The cause of the first failure
-and of the spread has not been looked into, and the counter-delay margins
-are left for the corner work.
+conversions of that run were still correct. The spread came from the
+precharge header that the five flip-flops shared (entry 20).
 
-18. Tap spacing out of range in one mismatch sample (open)
-==========================================================
+18. Tap spacing out of range in one mismatch sample
+===================================================
 
-Mismatch sample 8 of the ccro bench is not in the intended order by the
-end of the 20 ns run at typical, slow_cold and fast_cold, where its
-spacing reaches 0.49 to 1.56 LSB. The other samples, and sample 8 at
-slow_hot, lock and stay within 0.55 to 1.48 LSB. The nominal spacings
+Mismatch sample 8 of the ccro bench was reported as not locked at
+typical, slow_cold and fast_cold, where its spacing reached 0.49 to
+1.56 LSB. It ran in the intended order, with spacings of 0.554 to
+1.512 LSB at typical, but the lock measure then also required every
+spacing to lie within the row's limits, so a spacing out of range read as
+no lock. Lock is now the intended order held to the end of the run with
+every spacing settled within 0.05 LSB of its last period, and the limits
+enter only the spacing rows. The nominal spacings
 already alternate between about 0.87 and 1.13 LSB at every corner, because
 each node's duty cycle is slightly above 50 %, which uses a quarter of the
-margin before mismatch. Rebalancing the main inverter and a larger device
-area are left for the corner work.
+margin before mismatch. The CCRO was retuned (entry 19).
+
+19. CCRO duty cycle and device mismatch
+=======================================
+
+The nodes' duty cycle at the decision level was slightly above 50 %, and
+the pmos of 0.13 um length carried most of the mismatch. The kit's pmos
+mismatch is mostly its length spread, which does not shrink with area and
+moves the current 2.4 % at 0.13 um but 1.7 % at 0.15 um. The main devices
+are now 4.4 um and 2.2 um at 0.15 um in two fingers with a shared drain,
+which puts the duty error at the decision level between -0.05 and 0 LSB
+over the corners. Over 32 mismatch samples at typical on the schematic the
+spacing has a sigma of 0.138 LSB and stays within 0.573 to 1.497 LSB.
+
+20. Counter delay depended on the count state
+=============================================
+
+At slow_cold the rising count bits came 8.6 to 12.2 LSB after cnt_clk
+depending on how many zeros the state held. All five TSPC flip-flops
+recharged their b nodes through one shared precharge header, so the more
+b nodes had evaluated low, the slower each recharged. Each flip-flop now
+has its own header, and the spread of the counter delay over the bits is
+0.15 to 0.22 LSB at typical, slow_hot and fast_cold and 1.15 LSB at
+slow_cold.
+
+21. Counter path did not scale with the ring
+============================================
+
+The first tap buffers, tree and re-driver were sized as logic, so their
+38 LSB delay moved against the CCRO period from corner to corner and no
+single trim code held both counter-delay margins at all four corners. The
+tree is now built of NAND and NOR gates sized for equal rise and fall,
+with every series pair split into two stacks in opposite order, and the
+path of 32.5 LSB at typical stays within 32.5 to 36.0 LSB at the corners.
+Trim code 6 keeps both margins at every corner. The path is still longer
+than the half period the plan asks for.
+
+22. Drawn core slower than the schematic
+========================================
+
+The first drawn core ran with a period of 426 ps against 350 ps on the
+schematic, and its tap spacing spread to 0.675 to 1.441 LSB. The
+extraction held coupling capacitance between node wires that ran side by
+side, and with those couplings tied to ground in the extracted netlist
+the spacing came back within range, so the couplings, which differ from
+node to node, caused the spread. Grounded shields at minimum spacing
+raised the period to 538 ps. The
+node wires now run over the devices in metal3 at a 1.6 um pitch with a
+grounded shield halfway, and the main-input jumpers run in metal4 lanes
+between metal4 shields, all of one length, so every node couples alike.
+The period is 427 ps at typical on the extraction, with the spacing
+within 0.770 to 1.268 LSB over eight samples. The plan's budget of 380 ps
+is not met.
+
+23. Dummy devices merged in LVS
+===============================
+
+The dummy stages at the array's edges first shared their gates, so LVS
+merged their devices into wider ones that the schematic does not hold.
+Every dummy device now has its own gate connection.
+
+24. enb shorted to the node jumpers
+===================================
+
+The enable line first ran in metal5 and crossed the metal5 jumper lanes of
+an earlier draft. It now runs in metal2 up a spine left of the array and
+along each row with a driven reset.
+
+25. Whole-converter run longer than its time-out
+================================================
+
+XSPICE sets trtol to 1 when a run holds digital devices, which took the
+whole-converter run at typical to 1468 s. With xtrtol set to 7, the
+default trtol, the codes were unchanged and the LSB moved by 0.016 ps, and
+the run took 977 s. In the next CI run the slow_cold run still passed its
+30-minute time-out. Profiling a 6 ns slice at slow_cold showed the step
+held at the 5 ps print step, 3.5 Newton iterations a step, and 37 % of the
+time in factoring the matrix with Sparse 1.3. KLU factors it about twenty
+times faster, and a whole run at fast_cold gave the same codes and figures
+to the last printed digit in 15.9 minutes against 19.9.
+
+26. Benches sized for the schematic period
+==========================================
+
+The counter bench read 91 to 96 Johnson states in order, not the 100 of
+its row, because its length was set for the schematic's period and the
+drawn core runs 22 % slower. The run now covers 104 periods of the drawn
+core at each corner. The sampler bench still named a subcircuit that the
+counter path rebuild had removed, so every sampler run stopped.
+
+27. Rising and falling node edges decided apart
+===============================================
+
+The single-ended first-cut sampler decided a rising node edge through its
+pull-down and a falling one through its pull-up, so the two decisions
+drifted apart over the corners and reached 1.62 LSB under mismatch at
+slow_cold. Each tap now compares its node's gated stage with a partner
+net driven by the stages on the two nodes that fall 1 LSB before and
+after the node rises, both built from identical half gates, so the sense
+nets cross at the same level at both edges. The nominal shift is 0.013 LSB
+at typical, but input-pair mismatch acting over the StrongARM's 55 ps
+aperture leaves 0.455 LSB at typical and 0.526 LSB at slow_hot over eight
+samples against 0.25 LSB, and the row is open. Own and partner stages of
+different strength first made the sense nets cross at 0.60 V at one edge
+and 0.34 to 0.45 V at the other.
+
+28. Sampler clock to q through the keeper
+=========================================
+
+The output latch raised q through its keeper alone, so clock to q was
+186 ps at typical. A direct pull-up from each StrongARM output brought it
+to 108 ps at typical and 177 ps at slow_hot, still above the 120 ps
+budget.

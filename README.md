@@ -11,8 +11,11 @@ edge for coherence, and SystemVerilog conversion logic outputs stop minus
 start. The method follows "100–750 MS/s 11-Bit Time-to-Digital Converter
 With Cyclic-Coupled Ring Oscillator" (Sections II.A to II.E).
 
-Every analog block is hand-written SPICE on sg13_lv devices. This release is
-the first cut, sized at the typical corner. The whole converter, as
+Every analog block is hand-written SPICE on sg13_lv devices. The CCRO core
+is drawn by `layout/ccro.py` (`make layout`, picture below from
+`make layout-png`), clean in DRC and LVS, and every bench simulates its
+extraction. The figures below section 5 are those of the first cut; the
+figures of this release are listed in section 6. The whole converter, as
 transistors with its logic in the loop, converts at the four corners of the
 sign-off on the schematic. Mismatch is not closed, and the layout, the
 model, the trim and the logic's own bench and flow are not built yet
@@ -184,3 +187,40 @@ at slow_hot against 120 ps, and the tap buffers, multiplexer and counter draw
 0.82 mW against 0.7 mW. The findings of the design review and the run that
 covers each are kept in "ridtdc design review findings", and the design
 failures met so far in "ridtdc design failures", both under `doc/`.
+
+## 6. This release
+
+![CCRO core](doc/ccro_layout.png)
+
+The drawn core is 54.3 um by 45.3 um, an array of 7 by 5 stages with the
+3 by 5 core inside a ring of dummies. Taps are decided at the level of
+`sampler_reference`, one finger of each main device with its input tied to
+its output, which tracks the inverter's own threshold. The table gives the
+figures measured on the extracted core with `signoff sim
+signoff/ridtdc.toml ccro --corner X --samples 8`, before the tap comparator
+changed its idle load by 0.1 um of gate on each node.
+
+| Corner | LSB | Tap spacing, 8 samples | Lock |
+|---|---|---|---|
+| typical | 14.24 ps (T 427 ps) | 0.770 to 1.268 LSB | 0.93 ns |
+| slow_hot | 22.51 ps (T 675 ps) | 0.754 to 1.304 LSB | 1.46 ns |
+| slow_cold | 21.39 ps (T 642 ps) | 0.713 to 1.332 LSB | 1.38 ns |
+| fast_cold | 9.48 ps (T 284 ps) | 0.773 to 1.251 LSB | 0.62 ns |
+
+The plan's period budgets of 380 ps at typical and 630 ps at slow_hot are
+missed, because the shielded node wiring adds about 12 fF to each node.
+`make ccro-mismatch` gave a spacing sigma of 0.138 LSB and a worst spacing
+of 0.573 to 1.497 LSB over 32 samples on the schematic at typical.
+
+The counter bench gives τc at trim code 6 of 3.38 to 3.53 LSB at typical,
+3.73 to 3.96 at slow_hot, 5.82 to 6.97 at slow_cold and 3.46 to 3.62 at
+fast_cold, with τ of 0.404 to 0.407 T, so code 6 is the typical trim code
+(`signoff sim signoff/ridtdc.toml counter --corner X --at
+trim_code=0,...,7`, all eight codes at each corner). At fast_cold with
+trim code 7 the whole converter gave codes 52, 88, 123 and 160, a worst
+error of 1.744 LSB and margins of 3.44 and 4.52 LSB, with the first-cut
+tap sampler. With the differential tap comparator the whole converter at
+typical gave four valid codes with a worst error of 0.407 LSB and
+3.18 mW. The other corners of the converter with that comparator, and the
+clean-clone CPU table, were not run in this release. The sampler shift
+row, the crossings and the items of `signoff/pending` remain open.
