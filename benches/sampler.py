@@ -323,13 +323,16 @@ class Plan:
         steps = np.ceil((earliest + self.delay[direction] - offset - self.drift[direction] - last) / period)
         return last + max(steps, 1) * period + self.drift[direction]
 
+    def pulse(self, start, width):
+        self.session.send(f"alter @vstart[pulse] = [ 0 {self.vdd} {start:.6g} {EDGE:.6g} {EDGE:.6g} "
+                          f"{width:.6g} 2 ]")
+
     def strobe(self, direction, offset):
         """One event with clk offset from a crossing of d, read back once q holds."""
         predicted = self.crossing(direction, offset)
         start = predicted + offset - self.delay[direction]
         width = self.delay[direction] + self.hold
-        self.session.send(f"alter @vstart[pulse] = [ 0 {self.vdd} {start:.6g} {EDGE:.6g} {EDGE:.6g} "
-                          f"{width:.6g} 2 ]")
+        self.pulse(start, width)
         # A decision close to the metastable point settles late, so start is
         # held high, and with it clk, until the latch has resolved.
         for _ in range(SETTLE_STEPS):
@@ -338,8 +341,7 @@ class Plan:
             if sampler.resolved(self.waves, self.vdd):
                 break
             width += SETTLE_STEP
-            self.session.send(f"alter @vstart[pulse] = [ 0 {self.vdd} {start:.6g} {EDGE:.6g} {EDGE:.6g} "
-                              f"{width:.6g} 2 ]")
+            self.pulse(start, width)
         else:
             raise MeasureError(f"the latch did not resolve within {SETTLE_STEPS} steps of the strobe at "
                                f"{start * 1e9:.4g} ns")

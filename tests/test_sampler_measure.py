@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import os
-import tempfile
 import unittest
 
 import numpy as np
 
 from measure import sampler
 from measure.edges import MeasureError
+from tests.temporary_files import temporary_file
 
 VDD    = 1.2
 LEVEL  = 0.6
@@ -139,14 +139,6 @@ def measure_strobe(waves):
     return sampler.measure_strobe(waves, VDD, STROBE_IDLE, GUARD, RAMPS)
 
 
-def write(test, text):
-    handle, path = tempfile.mkstemp()
-    os.write(handle, text.encode())
-    os.close(handle)
-    test.addCleanup(os.remove, path)
-    return path
-
-
 # ---------------------------------------------------------------- figures
 class KnownAnswers(unittest.TestCase):
 
@@ -243,13 +235,13 @@ class BadInput(unittest.TestCase):
 
     def test_garbled_file_fails(self):
         row = " ".join(["1e-12 0.4"] * len(sampler.STROBE_WAVES))
-        path = write(self, row.replace("0.4", "nope", 1) + "\n")
+        path = temporary_file(self, row.replace("0.4", "nope", 1) + "\n")
         with self.assertRaises(MeasureError):
             sampler.read_strobe(path)
 
     def test_truncated_file_fails(self):
         row = " ".join(["1e-12 0.4"] * len(sampler.RING_WAVES))
-        path = write(self, row + "\n" + row[: len(row) // 2] + "\n")
+        path = temporary_file(self, row + "\n" + row[: len(row) // 2] + "\n")
         with self.assertRaises(MeasureError):
             sampler.read_ring(path)
 
