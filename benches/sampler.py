@@ -37,7 +37,9 @@ IDLE = 0.3e-9
 
 # Each start pulse lasts HOLD clk-to-q delays of the strobe deck beyond its
 # clk edge, longer by SETTLE_STEP while the latch is still undecided, which
-# it is for a few hundred ps next to its decision instant. start then stays
+# it is for a few hundred ps next to its decision instant. A latch still
+# undecided after SETTLE_STEPS sat at its decision instant, and that strobe
+# ends its direction's search. start then stays
 # low for RECOVERY_DELAYS strobe delays, which lets the pulse generator's
 # delay line come back to rest so that every window opens alike. q is read
 # GUARD before the next clk edge.
@@ -46,7 +48,7 @@ RECOVERY_DELAYS = 0.8
 GUARD = 20e-12
 SETTLE_STEP = 50e-12
 SETTLE_STEPS = 20
-MOST_EVENTS = 24
+MOST_EVENTS = 32
 
 # Both searches start this many LSB after the crossing of d, and then
 # APERTURE_LSB after the crossing of the sense nets that the strobe showed.
@@ -286,12 +288,16 @@ class Plan:
         self.hold = hold
         # The start to clk delay differs by a fraction of a ps between the
         # two directions, because the sense nets that the clk edge couples
-        # into sit differently, so each direction keeps its own.
+        # into sit differently, and between the two levels of q before the
+        # strobe, which load the latch outputs differently. Each direction
+        # and level keeps its own, and falls back on the direction's last.
         self.delay = {1: delay, -1: delay}
+        self.delay_at = {}
         self.next_free = 0.0
         self.drift = {1: 0.0, -1: 0.0}
         self.waves = None
         self.spans = []
+        self.undecided = []
 
     def read(self):
         self.session.send(f"wrdata {RING_FILE} " + " ".join(RING_PROBES))
@@ -329,22 +335,23 @@ class Plan:
 
     def strobe(self, direction, offset):
         """One event with clk offset from a crossing of d, read back once q holds."""
+        level = int(self.waves["q"][1][-1] > self.vdd / 2)
+        self.delay[direction] = self.delay_at.get((direction, level), self.delay[direction])
         predicted = self.crossing(direction, offset)
         start = predicted + offset - self.delay[direction]
         width = self.delay[direction] + self.hold
         self.pulse(start, width)
         # A decision close to the metastable point settles late, so start is
         # held high, and with it clk, until the latch has resolved.
+        decided = False
         for _ in range(SETTLE_STEPS):
             self.session.advance(start + width)
             self.read()
             if sampler.resolved(self.waves, self.vdd):
+                decided = True
                 break
             width += SETTLE_STEP
             self.pulse(start, width)
-        else:
-            raise MeasureError(f"the latch did not resolve within {SETTLE_STEPS} steps of the strobe at "
-                               f"{start * 1e9:.4g} ns")
         self.session.advance(start + width + 2 * EDGE + GUARD)
         self.read()
 
@@ -352,7 +359,12 @@ class Plan:
         edges = edges[edges > start]
         if len(edges) != 1:
             raise MeasureError(f"the strobe at {start * 1e9:.4g} ns gave {len(edges)} clk edges")
+        if not decided:
+            self.undecided.append(float(edges[0]))
+            self.session.log.write(f"# strobe at {start * 1e9:.4g} ns left the latch undecided for "
+                                   f"{SETTLE_STEPS} steps\n")
         self.delay[direction] = edges[0] - start
+        self.delay_at[(direction, level)] = self.delay[direction]
         self.next_free = start + width + 2 * EDGE + RECOVERY_DELAYS * self.delay[direction]
         self.spans.append((start, self.next_free))
         actual = sampler.nearest(sampler.d_crossings(self.waves, direction), predicted)
@@ -404,8 +416,9 @@ def next_offsets(waves, found, vdd, period):
 
 def search(session, folder, vdd, delay, hold):
     """Strobes until both decision instants are bracketed; returns the
-    waveforms and the time at which the strobes began. delay is the start to
-    clk delay seen on the strobe deck."""
+    waveforms, the time at which the strobes began and the clk edges that
+    left the latch undecided. delay is the start to clk delay seen on the
+    strobe deck."""
     plan = Plan(session, folder, vdd, delay, hold)
     session.send("set num_threads=1", "save " + " ".join(RING_PROBES))
     session.advance(FIRST_STROBE, first=True)
@@ -424,11 +437,12 @@ def search(session, folder, vdd, delay, hold):
     # whose crossing comes first
     for _ in range(MOST_EVENTS):
         period = plan.period()
-        found = sampler.events(plan.waves, vdd, period, GUARD, start) if plan.waves["q"][0][-1] > start else []
+        found = (sampler.events(plan.waves, vdd, period, GUARD, start, plan.undecided)
+                 if plan.waves["q"][0][-1] > start else [])
         found = [event for event in found if event["clk"] > start]
         offsets = next_offsets(plan.waves, found, vdd, period)
         if not offsets:
-            return plan.waves, start
+            return plan.waves, start, plan.undecided
         direction = min(offsets, key=lambda key: plan.crossing(key, offsets[key]))
         plan.strobe(direction, offsets[direction])
     raise MeasureError(f"the decision instants were not found within {MOST_EVENTS} strobes")
@@ -466,11 +480,12 @@ def main():
             handle.write("* sampler bench\n" + "\n".join(ring_lines(env)) + "\n.end\n")
         session = Session(env["folder"], deck, os.path.join(env["folder"], "sampler_ngspice.log"))
         try:
-            waves, start = search(session, env["folder"], env["vdd"], delay,
-                                  HOLD * strobe_figures["clk_to_q_ps"] * 1e-12)
+            waves, start, undecided = search(session, env["folder"], env["vdd"], delay,
+                                             HOLD * strobe_figures["clk_to_q_ps"] * 1e-12)
         finally:
             session.close()
-        ring_figures, tap = sampler.measure_ring(waves, env["vdd"], start - IDLE, (start - IDLE, start), GUARD)
+        ring_figures, tap = sampler.measure_ring(waves, env["vdd"], start - IDLE, (start - IDLE, start), GUARD,
+                                                 undecided)
     except MeasureError as error:
         print(f"sampler: {error}", file=sys.stderr)
         return 1

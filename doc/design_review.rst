@@ -189,8 +189,9 @@ The review of the first cut found six faults, C1 to C6.
        the two nodes that fall 1 LSB before and after it rises, through
        identical half gates.
      - sampler bench and the sampler_shift row, 8 samples at every
-       corner. Still open: 0.455 LSB at typical and 0.526 LSB at
-       slow_hot, and no figure at slow_cold (*pending*).
+       corner. Still open after three attempts: 0.427 LSB at typical,
+       0.528 at slow_hot, 0.649 at slow_cold and 0.357 at fast_cold
+       (*pending*; "ridtdc design failures", entries 27 and 29).
    * - C2
      - No trim code held both counter-delay margins at every corner, and
        τc spread over 3.8 LSB at slow_cold.

@@ -286,9 +286,9 @@ slow_cold. Each tap now compares its node's gated stage with a partner
 net driven by the stages on the two nodes that fall 1 LSB before and
 after the node rises, both built from identical half gates, so the sense
 nets cross at the same level at both edges. The nominal shift is 0.013 LSB
-at typical, but input-pair mismatch acting over the StrongARM's 55 ps
-aperture leaves 0.455 LSB at typical and 0.526 LSB at slow_hot over eight
-samples against 0.25 LSB, and the row is open. Own and partner stages of
+at typical, but device mismatch leaves 0.455 LSB at typical and 0.526 LSB
+at slow_hot over eight samples against 0.25 LSB, and the row is open
+(entry 29 gives where it comes from). Own and partner stages of
 different strength first made the sense nets cross at 0.60 V at one edge
 and 0.34 to 0.45 V at the other.
 
@@ -299,3 +299,57 @@ The output latch raised q through its keeper alone, so clock to q was
 186 ps at typical. A direct pull-up from each StrongARM output brought it
 to 108 ps at typical and 177 ps at slow_hot, still above the 120 ps
 budget.
+
+29. Sampler shift under mismatch, third attempt
+===============================================
+
+The differential tap comparator still shifts its rising decision against
+its falling one by up to 0.43 LSB at typical over eight samples. Runs of
+the sampler bench at typical, seeds 1 to 8, with the kit's mismatch
+switched off (``mm_ok=0``) on every device outside one group, gave the
+rising-minus-falling shift an rms of 1.19 ps from the five half gates of
+the tap alone, 1.35 ps from the extracted ring alone (the node and its two
+partner nodes do not keep their rising and falling edges equally far
+apart) and 1.98 ps from the StrongARM and its output latch alone: 0.88 ps
+from the input pair, 1.33 ps from the two cross-coupled pairs and 0.31 ps
+from the rest. With every device drawn the rms is 3.41 ps, 0.24 LSB.
+
+The third attempt spent area on the largest group. Cross-coupled pairs of
+twice the width (nmos 1.8 um, pmos 0.8 um) gave a worst shift of
+0.436 LSB and an rms of 3.15 ps, with clock to q up from 108 to 118 ps;
+with an input pair of 1.5 um added, 0.427 LSB and 3.13 ps, with 10 % more
+bank power. The worst sample moved by at most 0.4 ps of its 6.6 ps, so
+neither was kept. With the latch as drawn, the same samples reach 0.65
+and 0.63 LSB at slow_cold.
+
+The half gates are minimum devices because the node's gate budget is
+1.5 fF (the four half gates on a node take 1.43 to 1.52 fF), and the ring
+term comes in through the partner nodes, which the comparator needs so
+that both edges cross at one level. Those two terms alone give about
+1.8 ps, 0.125 LSB at typical, so the worst of eight samples stays near
+0.25 LSB even with an ideal latch. The row stays open with its best
+figures.
+
+30. Sampler latch undecided at slow_cold
+========================================
+
+At slow_cold a strobe within a fraction of a ps of the decision instant
+leaves both StrongARM outputs near 0.51 and 0.53 V for more than the
+bench's 1 ns settle: at 1.08 V and −40 °C both cross-coupled pairs sit
+below threshold there and barely regenerate. q held its previous level in
+those runs. The bench stopped with an error in every slow_cold sample, so
+the row had no figure there. The doubled cross-coupled pairs of entry 29
+did not remove the state. The bench now takes a strobe that leaves the
+latch undecided for the whole settle as lying at the decision instant,
+provided that it lies inside the bracket of decided strobes in its
+direction; every slow_cold sample then gives a figure, each with one such
+strobe a direction.
+
+31. Strobe placement error wider than the bracket
+=================================================
+
+The start-to-clk delay of the sampler bench alternated by 0.3 ps with the
+level that q held before the strobe, more than the 0.2 ps bracket that
+ends a search, so the search at fast_cold sample 3 and slow_hot sample 3
+never closed within 24 strobes. The bench now keeps one delay for each
+direction and level of q, and allows 32 strobes.

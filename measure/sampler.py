@@ -33,6 +33,12 @@ RESOLVED = 0.5
 # Bracket of the decision instant that counts as found.
 RESOLUTION = 0.2e-12
 
+# A strobe that leaves the latch undecided for the bench's whole settle time
+# sat at the decision instant: at slow_cold both outputs can rest near
+# mid-rail, where the cross-coupled pairs carry almost no current. Its clk
+# edge is matched to an event within this distance.
+UNDECIDED_MATCH = 1e-12
+
 # Decisions may disagree with their order over this much. The comparator's
 # last decision moves its next one by a fraction of a ps (kickback left on
 # the sense nets), so a bracket may close with the two sides overlapping.
@@ -138,12 +144,14 @@ def nearest(edges, instant):
     return float(edges[np.argmin(np.abs(edges - instant))])
 
 
-def events(waves, vdd, period, guard, after=0.0):
+def events(waves, vdd, period, guard, after=0.0, undecided=()):
     """Every clk edge as one event.
 
     q is read guard before the next clk edge, or at the end of the run. Each
     event gives the offset x of its clk edge from the nearest crossing of d
-    in each direction, and the level of q before and after it.
+    in each direction, and the level of q before and after it. undecided
+    holds the clk edges that left the latch undecided; their q_after is
+    None.
     """
     edges = clk_edges(waves, vdd)
     edges = edges[edges > after]
@@ -158,6 +166,7 @@ def events(waves, vdd, period, guard, after=0.0):
         rise, fall = nearest(rises, edge), nearest(falls, edge)
         if rise is None or fall is None:
             raise MeasureError(f"d does not cross v(vref) both ways around the clk edge at {edge * 1e9:.4g} ns")
+        decided = not any(abs(edge - other) < UNDECIDED_MATCH for other in undecided)
         found.append({
             "clk": float(edge),
             "rise": rise,
@@ -165,7 +174,7 @@ def events(waves, vdd, period, guard, after=0.0):
             "x_rise": edge - rise,
             "x_fall": edge - fall,
             "q_before": q_level(waves, before_at, vdd),
-            "q_after": q_level(waves, read_at, vdd),
+            "q_after": q_level(waves, read_at, vdd) if decided else None,
             "near": min(abs(edge - rise), abs(edge - fall)) < NEAR * period,
         })
     return found
@@ -180,13 +189,16 @@ def search_records(found):
     """(x, after) pairs of the events near a crossing, for each direction.
 
     after is true where the comparator saw d already across the level: q
-    high for a rising crossing, q low for a falling one.
+    high for a rising crossing, q low for a falling one, and None where the
+    latch stayed undecided.
     """
     records = {1: [], -1: []}
     for event in found:
         if not event["near"]:
             continue
-        if direction_of(event) > 0:
+        if event["q_after"] is None:
+            records[direction_of(event)].append((event["x_rise" if direction_of(event) > 0 else "x_fall"], None))
+        elif direction_of(event) > 0:
             records[1].append((event["x_rise"], event["q_after"] == 1))
         else:
             records[-1].append((event["x_fall"], event["q_after"] == 0))
@@ -246,8 +258,8 @@ def sense_offsets(waves, found, vdd, period, direction):
 def bracket(records):
     """(lo, hi): the latest offset seen before the crossing and the earliest
     seen after it. Either is None while no such event exists."""
-    before = [x for x, after in records if not after]
-    later = [x for x, after in records if after]
+    before = [x for x, after in records if after is False]
+    later = [x for x, after in records if after is True]
     lo = max(before) if before else None
     hi = min(later) if later else None
     if lo is not None and hi is not None and lo > hi + OVERLAP:
@@ -257,7 +269,8 @@ def bracket(records):
 
 
 def next_offset(records, guess=0.0, step=FIRST_STEP):
-    """The clk offset to try next, or None once the bracket is narrow enough.
+    """The clk offset to try next, or None once the bracket is narrow enough
+    or a strobe inside it has left the latch undecided.
 
     Without a bracket the search tries the guess, then steps outward from the
     nearest decision, doubling each time. Inside a bracket, a guess that has
@@ -265,6 +278,8 @@ def next_offset(records, guess=0.0, step=FIRST_STEP):
     bracket is halved.
     """
     lo, hi = bracket(records)
+    if lo is not None and hi is not None and any(after is None for _, after in records):
+        return None
     if lo is None and hi is None:
         return guess
     if lo is None:
@@ -282,10 +297,20 @@ def next_offset(records, guess=0.0, step=FIRST_STEP):
 
 
 def decision_instant(records):
-    """Middle of the final bracket; fails unless it is narrow enough."""
+    """Middle of the final bracket, or the offset of an undecided strobe
+    inside it; fails unless the bracket is narrow enough or the undecided
+    strobe lies inside it."""
     lo, hi = bracket(records)
     if lo is None or hi is None:
         raise MeasureError("the search never saw the comparator decide both ways")
+    undecided = [x for x, after in records if after is None]
+    if len(undecided) > 1:
+        raise MeasureError(f"{len(undecided)} strobes left the latch undecided in one direction")
+    if undecided:
+        if not lo - OVERLAP <= undecided[0] <= hi + OVERLAP:
+            raise MeasureError(f"the latch stayed undecided at {undecided[0] * 1e12:.3f} ps, outside the "
+                               f"bracket from {lo * 1e12:.3f} to {hi * 1e12:.3f} ps")
+        return undecided[0]
     if hi - lo > RESOLUTION:
         raise MeasureError(f"the decision instant is bracketed to {(hi - lo) * 1e12:.3f} ps only")
     return (lo + hi) / 2
@@ -342,12 +367,13 @@ def bank_power(tap, counter):
     return TAPS * (tap[0] + tap[1] * RATE) + COUNTERS * (counter[0] + counter[1] * RATE)
 
 
-def measure_ring(waves, vdd, settle, idle, guard):
+def measure_ring(waves, vdd, settle, idle, guard, undecided=()):
     """Figures of the run on the ring.
 
     settle is when the ring is steady, idle a (start, stop) span before the
-    first strobe, and guard the time before a clk edge at which q is read.
-    Returns the figures and the tap unit's (leakage, energy a strobe).
+    first strobe, guard the time before a clk edge at which q is read, and
+    undecided the clk edges that left the latch undecided. Returns the
+    figures and the tap unit's (leakage, energy a strobe).
     """
     if not vdd > 0:
         raise MeasureError(f"supply of {vdd} V is not a supply")
@@ -357,7 +383,7 @@ def measure_ring(waves, vdd, settle, idle, guard):
     lsb = period / SLOTS
     decision_level = level(waves["vref"], idle)
 
-    found = events(waves, vdd, period, guard, idle[1])
+    found = events(waves, vdd, period, guard, idle[1], undecided)
     records = search_records(found)
     rise = decision_instant(records[1])
     fall = decision_instant(records[-1])
@@ -375,6 +401,7 @@ def measure_ring(waves, vdd, settle, idle, guard):
         "lsb_ps": lsb * 1e12,
         "tap_energy_fj": tap[1] * 1e15,
         "events": len(found),
+        "undecided": len(undecided),
     }
     return figures, tap
 

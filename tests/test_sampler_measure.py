@@ -219,6 +219,23 @@ class Search(unittest.TestCase):
             waves = {"out_a": (time, np.array([VDD, low * VDD])), "out_b": (time, np.array([VDD, high * VDD]))}
             self.assertEqual(sampler.resolved(waves, VDD), expected)
 
+    def test_undecided_strobe_inside_the_bracket_is_the_instant(self):
+        records = [(0.0, False), (1.6e-12, True), (0.8e-12, None)]
+        self.assertIsNone(sampler.next_offset(records))
+        self.assertAlmostEqual(sampler.decision_instant(records), 0.8e-12, delta=1e-16)
+
+    def test_undecided_strobe_outside_the_bracket_fails(self):
+        with self.assertRaises(MeasureError):
+            sampler.decision_instant([(0.0, False), (1.6e-12, True), (3e-12, None)])
+
+    def test_two_undecided_strobes_in_one_direction_fail(self):
+        with self.assertRaises(MeasureError):
+            sampler.decision_instant([(0.0, False), (1.6e-12, True), (0.7e-12, None), (0.9e-12, None)])
+
+    def test_undecided_strobe_without_a_bracket_fails(self):
+        with self.assertRaises(MeasureError):
+            sampler.decision_instant([(1.6e-12, True), (0.8e-12, None)])
+
     def test_wide_bracket_fails(self):
         with self.assertRaises(MeasureError):
             sampler.decision_instant([(0.0, False), (1e-12, True)])
