@@ -15,13 +15,14 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro ccro-mismatch crossings signoff clean
+.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro sampler ccro-mismatch crossings signoff clean
 
 all: cosim
 
 # ---------------------------------------------------------------- set-up
 setup:
 	@$(PYTHON) -c 'import numpy' 2> /dev/null || $(PYTHON) -m pip install --quiet numpy
+	@$(PYTHON_EXE) -c 'import klayout.db' 2> /dev/null || $(PYTHON_EXE) -m pip install --quiet klayout
 	@for tool in ngspice verilator signoff; do \
 	  command -v $$tool > /dev/null || { echo "$$tool is not installed"; exit 1; }; \
 	done
@@ -44,7 +45,7 @@ $(COSIM): $(RTL)
 
 # ---------------------------------------------------------------- layout
 # The kit's PCells compile Python at load time, so their caches go to build/.
-layout: $(LAYOUT)
+layout: setup $(LAYOUT)
 
 $(LAYOUT): layout/ccro.py circuits/ccro.spice
 	mkdir -p build/layout
@@ -59,14 +60,17 @@ test: setup cosim
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # ---------------------------------------------------------------- benches
-tdc: setup cosim
+tdc: setup cosim layout
 	signoff sim $(SIGNOFF_CONFIG) tdc --corner $(CORNER) -j $(JOBS)
 
-ccro: setup
+ccro: setup layout
 	signoff sim $(SIGNOFF_CONFIG) ccro --corner $(CORNER) --samples 0 -j $(JOBS)
 
-counter: setup
+counter: setup layout
 	signoff sim $(SIGNOFF_CONFIG) counter --corner $(CORNER) --at trim_code=0,1,2,3,4,5,6,7 -j $(JOBS)
+
+sampler: setup layout
+	signoff sim $(SIGNOFF_CONFIG) sampler --corner $(CORNER) -j $(JOBS)
 
 counter-corners: setup
 	for corner in typical slow_hot slow_cold fast_cold; do \
@@ -79,7 +83,7 @@ signoff: setup cosim layout
 
 # ---------------------------------------------------------------- outside CI
 # 32 mismatch samples of the CCRO at typical, too long for CI
-ccro-mismatch: setup
+ccro-mismatch: setup layout
 	signoff sim $(SIGNOFF_CONFIG) ccro --corner typical --samples 32 -j $(JOBS)
 
 # Each block's shortest bench where the specification's ranges cross: fast

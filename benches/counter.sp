@@ -13,7 +13,7 @@ counter bench: CCRO, counter_mux and johnson_counter at one trim code
 
 * The default code is the typical trim code of trim/typical.txt.
 .param vdd       = 1.2
-.param trim_code = 6
+.param trim_code = 7
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
 .param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
 .param trim_bit2 = {floor(trim_code/4)}

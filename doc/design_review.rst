@@ -197,11 +197,11 @@ The review of the first cut found six faults, C1 to C6.
        τc spread over 3.8 LSB at slow_cold.
      - Breaks the trim rule
      - One precharge header a flip-flop, a balanced NAND and NOR tree,
-       τ of 0.404 to 0.407 T, trim code 6.
+       τ of 0.417 to 0.419 T in the whole-converter run, trim code 7.
      - tau_c_margin_low and tau_c_margin_high rows at every corner; start
-       and stop switch-over rows; counter bench at all eight codes and
-       four corners (README). The path is still 32.5 to 36.0 LSB, not
-       under half a period.
+       and stop switch-over rows; counter bench at trim code 7 at four
+       corners and at ff, 1.08 V, 125 °C (README). The path is
+       still 32.0 to 35.4 LSB, not under half a period.
    * - C3
      - The lock measure failed a locked ring whose spacing left the
        row's range.

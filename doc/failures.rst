@@ -353,3 +353,15 @@ level that q held before the strobe, more than the 0.2 ps bracket that
 ends a search, so the search at fast_cold sample 3 and slow_hot sample 3
 never closed within 24 strobes. The bench now keeps one delay for each
 direction and level of q, and allows 32 strobes.
+
+32. Counter-delay margin lost at the fast, hot, low-supply crossing
+===================================================================
+
+Trim code 6 was chosen from a counter-bench table made before the
+differential tap comparator changed the node loads, and the counter bench
+reads τc 0.35 to 0.41 LSB later than the whole-converter run that the
+margin rows use (trim code 7, typical). In the whole-converter run code 6
+left τc − m at 0.54 LSB at typical, and at ff, 1.08 V and 125 °C τc fell
+to 1.73 LSB, so τc − m was −0.27 LSB, although the four codes were right. Each code step adds about 2 LSB to
+τc, and code 7 is now the typical trim code: its smallest margin is
+2.28 LSB at slow_cold over the four corners and 1.76 LSB at that crossing.

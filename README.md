@@ -12,14 +12,15 @@ start. The method follows "100–750 MS/s 11-Bit Time-to-Digital Converter
 With Cyclic-Coupled Ring Oscillator" (Sections II.A to II.E).
 
 Every analog block is hand-written SPICE on sg13_lv devices. The CCRO core
-is drawn by `layout/ccro.py` (`make layout`, picture below from
+is drawn by `layout/ccro.py` (`make layout`, picture in section 2 from
 `make layout-png`), clean in DRC and LVS, and every bench simulates its
-extraction. The figures below section 5 are those of the first cut; the
-figures of this release are listed in section 6. The whole converter, as
-transistors with its logic in the loop, converts at the four corners of the
-sign-off on the schematic. Mismatch is not closed, and the layout, the
-model, the trim and the logic's own bench and flow are not built yet
-(section 5).
+extraction (capacitance only). The other blocks are schematics with
+estimated wire loads, and the wiring from the core's edge to the bank is an
+estimate until the bank is drawn (`circuits/wire_loads.spice`). The whole
+converter, as transistors with its logic in the loop, converts the four
+intervals at the four corners of the sign-off. The sampler's rising and
+falling decisions do not match under mismatch, and the model, the trim
+search and the logic's own bench and flow are not built yet (section 5).
 
 ## 1. Block diagram
 
@@ -55,77 +56,93 @@ run from `vddo`, every other analog block from `vdda`, with a common `vssa`.
 
 ## 2. Results
 
-The table gives the figures at the typical corner (tt, 1.20 V, 25 °C) on the
-schematic with estimated wire loads. Each names the run that made it. No
-figure is from an extracted layout yet.
+Every figure below names the run that made it. In every run the CCRO core
+is its extraction and the other blocks are schematics. Corners are typical
+(tt, 1.20 V, 25 °C), slow_hot (ss, 1.08 V, 125 °C), slow_cold (ss, 1.08 V,
+−40 °C) and fast_cold (ff, 1.32 V, −40 °C).
 
-| Figure | Typical | Limit | Run |
-|---|---|---|---|
-| Error, 0.5 ns (code 40) | −0.777 LSB | ±2 LSB | tdc bench |
-| Error, 0.833 ns (code 68) | 0.042 LSB | ±2 LSB | tdc bench |
-| Error, 1.167 ns (code 95) | −0.148 LSB | ±2 LSB | tdc bench |
-| Error, 1.5 ns (code 123) | 0.670 LSB | ±2 LSB | tdc bench |
-| Valid codes | 4 of 4 | 4 | tdc bench |
-| LSB (CCRO period over 30) | 12.28 ps | at most 24 ps | ccro bench |
-| Adjacent tap spacing, nominal devices | 0.884 to 1.107 LSB | 0.5 to 1.5 LSB | ccro bench |
-| Lock after en | 0.44 ns | at most 5 ns | ccro bench |
-| Analog supply power, vddo and vdda | 2.99 mW | at most 4 mW | tdc bench |
-| CCRO supply current | 1.48 mA | | ccro bench |
-| Counter delay τc, trim code 4 | 4.40 to 5.06 LSB | | tdc bench, block run |
-| τc − m and τ − m − τc (m = 2 LSB) | 2.40 and 4.11 LSB | above 0 | tdc bench, block run |
-| B delay τ | 11.17 LSB (0.372 T) | 0.37 T to 0.43 T | tdc bench, block run |
+### 2.1 Whole converter
 
-Every figure in this table comes from the `signoff run` of `.ci/run` on a
-clean clone (the tdc and ccro benches at typical), on the schematic with
-estimated wire loads. `make tdc` and `make ccro` repeat the same runs. The
-whole-circuit run reads its own LSB, 12.26 ps. The other corners of the
-ccro bench, from the same run, are given below.
+`signoff sim signoff/ridtdc.toml tdc --corner X -j 1`, one run a corner,
+trim code 7. The four intervals are 0.5, 0.833, 1.167 and 1.5 ns. τc and τ
+are read from the same run, m = 2 LSB.
 
-| Corner | LSB | Tap spacing (nominal) | Lock | CCRO current |
-|---|---|---|---|---|
-| slow_hot | 19.58 ps | 0.879 to 1.113 LSB | 0.69 ns | 0.81 mA |
-| slow_cold | 19.27 ps | 0.866 to 1.127 LSB | 0.68 ns | 0.82 mA |
-| fast_cold | 8.14 ps | 0.855 to 1.133 LSB | 0.30 ns | 2.53 mA |
+| Corner | Codes | Worst error | LSB | τc | τ | τc − m, τ − m − τc | Power |
+|---|---|---|---|---|---|---|---|
+| typical | 34, 57, 80, 103 | 0.407 LSB | 14.53 ps | 4.56 to 4.87 LSB | 12.51 LSB (0.417 T) | 2.56, 5.63 LSB | 3.19 mW |
+| slow_hot | 22, 36, 50, 65 | 0.743 LSB | 22.99 ps | 4.93 to 5.21 LSB | 12.52 LSB (0.417 T) | 2.93, 5.31 LSB | 1.73 mW |
+| slow_cold | 22, 38, 53, 69 | 0.891 LSB | 21.84 ps | 6.93 to 8.26 LSB | 12.54 LSB (0.418 T) | 4.93, 2.28 LSB | 1.78 mW |
+| fast_cold | 52, 86, 120, 156 | 0.791 LSB | 9.66 ps | 4.62 to 4.92 LSB | 12.58 LSB (0.419 T) | 2.62, 5.67 LSB | 5.69 mW |
 
-Under mismatch (8 samples a corner) every sample that locks keeps its tap
-spacing within 0.55 to 1.48 LSB. Sample 8 locks only at slow_hot. At
-typical it reaches 0.55 and 1.51 LSB, at slow_cold 0.49 and 1.51 LSB and at
-fast_cold 0.54 and 1.56 LSB, and its rings are not in the intended order by
-the end of the 20 ns run, so both tap spacing rows stay open.
+Every corner gives four valid codes, and one start and one stop fall
+within 0.1 LSB of the A/B switch-over. The window is 182 ps at typical,
+291 ps at slow_hot, 296 ps at slow_cold and 117 ps at fast_cold, with the
+sampler clock in its middle. With trim code 6 the same runs gave the same
+codes, errors within 0.001 LSB, and a τc − m of only 0.54 LSB at typical
+and 0.59 LSB at fast_cold ("ridtdc design failures", entry 32).
 
-The whole circuit converts the four intervals at every corner with the
-typical trim code, as the table below shows (tdc bench, same run). The
-intervals row is met on the schematic.
+### 2.2 CCRO core, extracted
 
-| Corner | Codes | Worst error | LSB | τc − m, τ − m − τc | Power |
+`signoff sim signoff/ridtdc.toml ccro --corner typical,slow_hot,slow_cold,fast_cold -j 4`,
+nominal devices and 8 mismatch samples a corner, with the bank's idle
+input load on every node. Taps are timed at the level of
+`sampler_reference`, one finger of each CCRO main device with its input
+tied to its output, which tracks the inverter's own threshold.
+
+| Corner | LSB (T) | Tap spacing, nominal | Tap spacing, 8 samples | Lock | CCRO power |
 |---|---|---|---|---|---|
-| typical | 40, 68, 95, 123 | 0.777 LSB | 12.26 ps | 2.40, 4.11 LSB | 2.99 mW |
-| slow_hot | 25, 43, 60, 77 | 0.533 LSB | 19.58 ps | 2.45, 4.20 LSB | 1.59 mW |
-| slow_cold | 25, 44, 61, 78 | 0.944 LSB | 19.27 ps | 3.28, −0.13 LSB | 1.59 mW |
-| fast_cold | 62, 103, 145, 185 | 0.802 LSB | 8.09 ps | 1.36, 5.28 LSB | 5.38 mW |
+| typical | 14.54 ps (436 ps) | 0.917 to 1.088 LSB | 0.758 to 1.261 LSB | 0.95 ns | 2.18 mW |
+| slow_hot | 23.00 ps (690 ps) | 0.940 to 1.064 LSB | 0.764 to 1.290 LSB | 1.49 ns | 1.10 mW |
+| slow_cold | 21.86 ps (656 ps) | 0.931 to 1.075 LSB | 0.726 to 1.316 LSB | 1.41 ns | 1.14 mW |
+| fast_cold | 9.66 ps (290 ps) | 0.907 to 1.098 LSB | 0.761 to 1.258 LSB | 0.64 ns | 4.07 mW |
 
-At slow_cold the counter delay spreads over 5.3 to 9.1 LSB and leaves no
-margin to τ, although the four codes of that run are right.
+The lsb, tap spacing and lock rows are met at every corner. `make
+ccro-mismatch` (32 samples at typical, on the schematic before the core
+was drawn) gave a spacing sigma of 0.138 LSB and a worst spacing of 0.573
+to 1.497 LSB.
 
-The counter bench (`make counter`) runs the CCRO, counter_mux and
-johnson_counter with their sampler loads at each trim code at typical. The
-table gives the counter delay τc (from the rise of n_r0_s0 to each count bit
-change, folded into one period), the cnt_clk 10–90 % edge and the number of
-Johnson states read in order over the run. Codes 3 to 6 keep τc between
-m = 2 LSB and τ − m = 9.2 LSB (τ from the tdc bench), and code 4, the
-lower of the two middle codes, is the typical trim code. These runs were
-made with `make counter` on the final circuits.
+![CCRO core](doc/ccro_layout.png)
 
-| Trim code | τc (LSB) | cnt_clk edge | States in order |
-|---|---|---|---|
-| 0 | −3.64 to −2.99 | 54.9 ps (0.149 T) | 99 |
-| 1 | −1.66 to −1.02 | 55.0 ps (0.149 T) | 99 |
-| 2 | 0.35 to 0.99 | 55.0 ps (0.149 T) | 99 |
-| 3 | 2.36 to 3.00 | 55.0 ps (0.149 T) | 99 |
-| 4 | 4.41 to 5.05 | 54.9 ps (0.149 T) | 99 |
-| 5 | 6.43 to 7.08 | 54.9 ps (0.149 T) | 99 |
-| 6 | 8.41 to 9.06 | 54.9 ps (0.149 T) | 99 |
-| 7 | 10.45 to 11.10 | 54.9 ps (0.149 T) | 99 |
+The drawn core is 54.3 um by 45.3 um, an array of 7 by 5 stages with the
+3 by 5 core inside a ring of dummies. `signoff run signoff/ccro.toml`
+ends SIGNOFF PASS: zero DRC errors, an LVS match, the lsb_drawn row and the
+planted layout fault caught by LVS.
+
+### 2.3 Tap comparator
+
+`signoff sim signoff/ridtdc.toml sampler --corner X --samples 8 -j 3`. The
+shift is the rising-minus-falling decision instant of one tap comparator on
+the ring, in that run's LSB.
+
+| Corner | Shift, 8 samples | Clock to q | Idle input load on a node | Bank power |
+|---|---|---|---|---|
+| typical | 0.073 to 0.427 LSB | 104 to 109 ps | 1.43 to 1.47 fF | 227 to 287 µW |
+| slow_hot | 0.002 to 0.528 LSB | 171 to 178 ps | 1.38 to 1.42 fF | 180 to 213 µW |
+| slow_cold | 0.014 to 0.649 LSB | 190 to 203 ps | 1.39 to 1.43 fF | 152 to 160 µW |
+| fast_cold | 0.111 to 0.357 LSB | 68 to 71 ps | 1.49 to 1.52 fF | 321 to 353 µW |
+
+The sampler_shift row (at most 0.25 LSB) is missed at every corner and
+stands in `signoff/pending`; "ridtdc design failures", entry 29, gives
+where the shift comes from and the three attempts.
+
+### 2.4 Counter path
+
+`signoff sim signoff/ridtdc.toml counter --corner
+typical,slow_hot,slow_cold,fast_cold -j 4` runs the CCRO, counter_mux and
+johnson_counter with their sampler loads for 104 periods at trim code 7.
+τc runs from the rise of n_r0_s0 to each count bit change, folded into one
+period; the path is the same delay before folding.
+
+| Corner | τc | Node to count bits | cnt_clk edge | States in order | Counter path power |
+|---|---|---|---|---|---|
+| typical | 4.97 to 5.22 LSB | 32.0 to 32.3 LSB | 43.8 ps (0.100 T) | 105 | 569 µW |
+| slow_hot | 5.26 to 5.64 LSB | 32.3 to 32.7 LSB | 64.2 ps (0.093 T) | 103 | 282 µW |
+| slow_cold | 7.45 to 8.45 LSB | 34.4 to 35.4 LSB | 56.5 ps (0.086 T) | 109 | 295 µW |
+| fast_cold | 5.02 to 5.35 LSB | 32.1 to 32.4 LSB | 31.6 ps (0.109 T) | 106 | 1073 µW |
+
+The counter bench reads τc 0.35 to 0.41 LSB later than the whole
+converter's run at typical (section 2.1); the margin rows use the latter.
+Each code step moves τc by about 2 LSB.
 
 ## 3. Use
 
@@ -152,75 +169,81 @@ and fails on anything but PASS or OPEN.
 ## 4. Simulation cost
 
 Each bench's time for one run is recorded below against the plan's budget
-for a run. The times are wall-clock times on one core each, from the
-`.ci/run` on a clean clone, where up to eight simulations shared the
-machine's eight cores.
+for a run, from the `signoff sim` runs of section 2, where up to eight
+simulations shared the machine's eight cores, one core each.
 
 | Bench | Budget a run | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| ccro (20 ns deck with its loads) | 90 s | about 3 min | about 3 min | about 3 min | about 3 min |
-| tdc (12 ns block run, then 70 ns whole circuit) | 20 min | 32 min | 18 min | 34 min | 49 min |
-| counter (42 ns, one trim code, `make counter`) | not budgeted | about 10 min | not run | not run | not run |
+| ccro (20 ns deck with its loads) | 90 s | about 36 s | about 36 s | about 36 s | about 36 s |
+| sampler (ring and strobe decks, mean of 8 samples) | 60 s | 72 s | 102 s | 102 s | 64 s |
+| tdc (whole circuit, 70 ns) | 20 min | 13.4 min | 11.1 min | 11.3 min | 14.7 min |
+| counter (104 periods, one trim code) | not budgeted | about 3 min | about 3 min | about 3 min | about 3 min |
 
-The whole `.ci/run` took 62 minutes of wall-clock time and 239 minutes of
-CPU time, against the 30 minutes that CI aims at. The ccro bench runs 36
-times (4 corners and 8 mismatch samples at each) and the tdc bench once a
-corner. The tdc bench allows 60 minutes a run, not the planned 40, because
-its fast_cold run takes 49 minutes. The whole-circuit run is the cost to
-cut first.
+The 36 ccro runs (4 corners, nominal and 8 mismatch samples) took 5.6
+minutes on four cores and 21.5 CPU minutes; the four counter runs 3.7
+minutes and 11.8 CPU minutes. A sampler run takes 45 to 146 s, and its
+search needs 11 to 27 strobes, varying with the sample. The whole
+`.ci/run` of the previous landing took 1855 s (31 minutes) on a clean
+clone, as the project's issue record gives it; its CPU time was not
+recorded.
 
 ## 5. Open items
 
-Every row not met and every part not built yet stands in `signoff/pending`.
-The CCRO core has no layout, so every row is judged on the schematic. The
-tap spacing rows are open, because one mismatch sample does not lock within
-the run. The real-number model (and with it the model agreement and DNL
-rows), the trim search, the logic's self-checking bench, reset test and
-flow, the four planted faults, the run at the crossings of the
-specification's ranges and the datasheet are not built.
+Every row not met and every part not built yet stands in `signoff/pending`
+with its reason. The sampler_shift row is missed at every corner (section
+2.3). The real-number model (and with it the model agreement and DNL rows
+and the model's use of each sampler's shifts), the trim search, the
+logic's self-checking bench, reset test and flow, their two planted faults
+and the datasheet are not built. The crossings of the specification's
+ranges were run in part (section 6).
 
-Some budgets of the plan are missed although their rows are met: the CCRO
-period is 368 ps at typical against 360 ps, τ is 0.372 T at typical and
-0.367 T at slow_hot against 0.37 T to 0.43 T, the counter-delay margin
-τ − m − τc is −0.13 LSB at slow_cold, a single sampler's clock to q is 303 ps
-at slow_hot against 120 ps, and the tap buffers, multiplexer and counter draw
-0.82 mW against 0.7 mW. The findings of the design review and the run that
-covers each are kept in "ridtdc design review findings", and the design
-failures met so far in "ridtdc design failures", both under `doc/`.
+Some budgets of the plan are missed although their rows are met:
+
+- The CCRO period is 436 ps at typical and 690 ps at slow_hot against
+  380 ps and 630 ps, because the shielded node wiring of the drawn core
+  adds about 12 fF to each node; a wider shield pitch gave no gain.
+- The counter-clock path, from a node to the count bits, is 32.0 to
+  32.3 LSB at typical and up to 35.4 LSB at slow_cold, not under half a
+  period (15 LSB).
+- A tap comparator's clock to q is 171 to 178 ps at slow_hot and 190 to
+  203 ps at slow_cold against 120 ps.
+- The bank's idle load on a node is up to 1.52 fF at fast_cold against
+  1.5 fF.
+- A sampler bench run takes 64 to 102 s on average at a corner, up to
+  146 s, against 60 s.
+
+With trim code 7 the smallest counter-delay margin over the four corners
+is τ − m − τc = 2.28 LSB at slow_cold; the trim search of the next step
+chooses the code. At slow_cold a strobe within a fraction of a ps of
+a tap's decision instant leaves that latch undecided for more than 1 ns,
+and q keeps its previous level ("ridtdc design failures", entry 30). The
+findings of the design review and the run that covers each are kept in
+"ridtdc design review findings", and the design failures met so far in
+"ridtdc design failures", both under `doc/`.
 
 ## 6. This release
 
-![CCRO core](doc/ccro_layout.png)
+This release draws the CCRO core, replaces the single-ended tap sampler by
+a differential tap comparator, rebuilds the counter path and moves the
+typical trim code to 7.
 
-The drawn core is 54.3 um by 45.3 um, an array of 7 by 5 stages with the
-3 by 5 core inside a ring of dummies. Taps are decided at the level of
-`sampler_reference`, one finger of each main device with its input tied to
-its output, which tracks the inverter's own threshold. The table gives the
-figures measured on the extracted core with `signoff sim
-signoff/ridtdc.toml ccro --corner X --samples 8`, before the tap comparator
-changed its idle load by 0.1 um of gate on each node.
+The crossings of the specification's ranges were run once, outside CI
+(`benches/crossings.toml`, `make crossings`):
 
-| Corner | LSB | Tap spacing, 8 samples | Lock |
-|---|---|---|---|
-| typical | 14.24 ps (T 427 ps) | 0.770 to 1.268 LSB | 0.93 ns |
-| slow_hot | 22.51 ps (T 675 ps) | 0.754 to 1.304 LSB | 1.46 ns |
-| slow_cold | 21.39 ps (T 642 ps) | 0.713 to 1.332 LSB | 1.38 ns |
-| fast_cold | 9.48 ps (T 284 ps) | 0.773 to 1.251 LSB | 0.62 ns |
-
-The plan's period budgets of 380 ps at typical and 630 ps at slow_hot are
-missed, because the shielded node wiring adds about 12 fF to each node.
-`make ccro-mismatch` gave a spacing sigma of 0.138 LSB and a worst spacing
-of 0.573 to 1.497 LSB over 32 samples on the schematic at typical.
-
-The counter bench gives τc at trim code 6 of 3.38 to 3.53 LSB at typical,
-3.73 to 3.96 at slow_hot, 5.82 to 6.97 at slow_cold and 3.46 to 3.62 at
-fast_cold, with τ of 0.404 to 0.407 T, so code 6 is the typical trim code
-(`signoff sim signoff/ridtdc.toml counter --corner X --at
-trim_code=0,...,7`, all eight codes at each corner). At fast_cold with
-trim code 7 the whole converter gave codes 52, 88, 123 and 160, a worst
-error of 1.744 LSB and margins of 3.44 and 4.52 LSB, with the first-cut
-tap sampler. With the differential tap comparator the whole converter at
-typical gave four valid codes with a worst error of 0.407 LSB and
-3.18 mW. The other corners of the converter with that comparator, and the
-clean-clone CPU table, were not run in this release. The sampler shift
-row, the crossings and the items of `signoff/pending` remain open.
+- ff, 1.08 V, 125 °C, `signoff sim benches/crossings.toml ccro sampler
+  counter tdc --corner fast_hot_low -j 4`: the CCRO gives 15.14 ps, tap
+  spacing 0.738 to 1.280 LSB over 8 samples and lock in 0.98 ns; the
+  counter 158 states in order and a cnt_clk edge of 0.104 T; the sampler
+  shift 0.110 to 0.372 LSB, missed as at the four corners. The whole
+  converter gave the right codes, 0.133 LSB worst error, but with trim
+  code 6 τc fell to 1.73 LSB, so τc − m was −0.27 LSB. With trim code 7
+  (`signoff sim benches/crossings.toml tdc counter --corner fast_hot_low
+  -j 2`) it gives codes 33, 55, 77 and 99, 0.133 LSB worst error, τc of
+  3.76 to 4.28 LSB and margins of 1.76 and 6.24 LSB. This case is not a CI
+  row: a fifth whole-converter run would take CI past its 35 minutes.
+- The drawn core at the opposite parasitic corner, `signoff sim
+  benches/crossings.toml ccro --corner slow_hot_bcs,fast_cold_wcs -j 2`,
+  gives the figures of slow_hot and fast_cold to the last digit: the
+  extraction holds nominal wire capacitance, and the kit gives capacitance
+  corners for its capacitor devices only, none for wiring. That crossing
+  stays open in `signoff/pending`.
