@@ -147,7 +147,7 @@ Each code step moves τc by about 2 LSB.
 ## 3. Use
 
 Both commands do their own set-up on a fresh machine (the d_cosim library
-is built from source into `build/`).
+is built from source and the CCRO core drawn into `build/`).
 
 | Command | What it does |
 |---|---|
@@ -155,16 +155,19 @@ is built from source into `build/`).
 | `make test` | builds the logic for d_cosim and passes the tests of the measurement code |
 
 Other targets are `make ccro` (CCRO bench at one corner, `CORNER=slow_hot`
-for another), `make counter` (counter path at all 8 trim codes) and
-`make signoff`.
+for another), `make sampler` (tap comparator, 8 mismatch samples),
+`make counter` (counter path at all 8 trim codes), `make ccro-mismatch`
+(32 samples at typical), `make crossings` (section 6), `make layout` and
+`make signoff` (both configurations).
 
 The project needs `signoff`, the sign-off command installed on this machine.
 `signoff run signoff/ridtdc.toml` runs every bench at every corner and holds
 each figure to the specification. Only its last line SIGNOFF PASS is a
 sign-off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending` with its reason, which is the state of this release.
-`.ci/run` installs what it uses, runs `make test` and the whole sign-off,
-and fails on anything but PASS or OPEN.
+`signoff run signoff/ccro.toml` judges the drawn core alone. `.ci/run`
+installs what it uses, runs `make test` and both sign-offs, and fails on
+anything but PASS or OPEN.
 
 ## 4. Simulation cost
 
