@@ -39,10 +39,10 @@ IDLE = 0.3e-9
 # clk edge, longer by SETTLE_STEP while the latch is still undecided, which
 # it is for a few hundred ps next to its decision instant. A latch still
 # undecided after SETTLE_STEPS sat at its decision instant, and that strobe
-# ends its direction's search. start then stays
-# low for RECOVERY_DELAYS strobe delays, which lets the pulse generator's
-# delay line come back to rest so that every window opens alike. q is read
-# GUARD before the next clk edge.
+# ends its direction's search. start then stays low for RECOVERY_DELAYS
+# strobe delays, which lets the pulse generator's delay line come back to
+# rest so that every window opens alike. q is read GUARD before the next
+# clk edge.
 HOLD = 1.5
 RECOVERY_DELAYS = 0.8
 GUARD = 20e-12

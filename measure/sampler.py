@@ -196,12 +196,10 @@ def search_records(found):
     for event in found:
         if not event["near"]:
             continue
-        if event["q_after"] is None:
-            records[direction_of(event)].append((event["x_rise" if direction_of(event) > 0 else "x_fall"], None))
-        elif direction_of(event) > 0:
-            records[1].append((event["x_rise"], event["q_after"] == 1))
-        else:
-            records[-1].append((event["x_fall"], event["q_after"] == 0))
+        direction = direction_of(event)
+        x = event["x_rise"] if direction > 0 else event["x_fall"]
+        after = None if event["q_after"] is None else event["q_after"] == (1 if direction > 0 else 0)
+        records[direction].append((x, after))
     return records
 
 
