@@ -223,7 +223,7 @@ The review of the first cut found six faults, C1 to C6.
      - T, τc and τ read from the whole run, first conversion after the
        mask, idle sampler load in the ccro bench, xtrtol of 7, KLU.
      - The CPU table of the README: the whole clean-clone ``.ci/run``
-       took 18.7 minutes and 133 CPU minutes, tdc runs 11 to 15 minutes,
+       took 18.1 minutes and 129 CPU minutes, tdc runs 11 to 15 minutes,
        ccro runs about 36 s; sampler runs of 45 to 146 s still miss their
        60 s budget.
    * - C6

@@ -365,3 +365,13 @@ left τc − m at 0.54 LSB at typical, and at ff, 1.08 V and 125 °C τc fell
 to 1.73 LSB, so τc − m was −0.27 LSB, although the four codes were right. Each code step adds about 2 LSB to
 τc, and code 7 is now the typical trim code: its smallest margin is
 2.28 LSB at slow_cold over the four corners and 1.76 LSB at that crossing.
+
+33. Bench targets without the drawn core
+========================================
+
+Once the CCRO core had its layout key, every bench simulates its
+extraction, but `make tdc`, `make ccro` and `make counter` did not draw the
+core first, so on a fresh clone they would stop on a missing GDS (found by
+reading the Makefile; not run on a fresh clone). Those targets now depend
+on `make layout`, whose set-up installs the KLayout module where it is
+missing.

@@ -186,10 +186,11 @@ The 36 ccro runs (4 corners, nominal and 8 mismatch samples) took 5.6
 minutes on four cores and 21.5 CPU minutes; the four counter runs 3.7
 minutes and 11.8 CPU minutes. A sampler run takes 45 to 146 s, and its
 search needs 11 to 27 strobes, varying with the sample. The whole
-`.ci/run` on a clean clone of this release's circuits and benches, with an
-empty HOME, took 18.7 minutes of wall-clock time and 133 CPU minutes on the
-machine's eight cores, against 35 minutes; its sign-off figures equal
-those of section 2. The same run of the first cut took 62 minutes.
+`.ci/run` on a clean clone beside the project (commit 6dabecd, this
+release's circuits and benches), with an empty HOME, took 18.1 minutes of
+wall-clock time and 129 CPU minutes on the machine's eight cores, against
+35 minutes, with every corner, sample and check; its sign-off figures
+equal those of section 2. The same run of the first cut took 62 minutes.
 
 ## 5. Open items
 
