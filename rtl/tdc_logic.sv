@@ -54,13 +54,15 @@ module tdc_logic (
   // ---------------------------------------------------------------- enable mask
   // A conversion counts only when en was high at this edge and the two before
   // it, so every conversion up to the end of the first whole clk period after
-  // en rises is masked and the CCRO has run at least 10 ns. The history has
-  // no reset: it records en through the two edges of every reset, so a
-  // conversion right after reset is not masked when en rose long before.
+  // en rises is masked and the CCRO has run at least 10 ns. The history is
+  // cleared by rst_n itself rather than the synchronised reset, so it fills
+  // during the two edges of the release and a conversion right after reset
+  // is not masked when en rose long before.
   logic [1:0] en_history;
 
-  always_ff @(posedge clk)
-    en_history <= {en_history[0], en};
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) en_history <= 2'b00;
+    else        en_history <= {en_history[0], en};
 
   wire conversion_ok = en && (&en_history) && start_new == 2'd1 && stop_new == 2'd1;
 
