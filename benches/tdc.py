@@ -4,14 +4,16 @@
 # ----------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import tdc                             # noqa: E402
-from measure.edges import MeasureError, read_wrdata  # noqa: E402
+import numpy as np                                  # noqa: E402
+
+from measure import counter, model, model_blocks, tdc  # noqa: E402
+from measure.edges import MeasureError, crossings     # noqa: E402
+from measure.pipe import Simulator                    # noqa: E402
 
 MARGIN_LSB = 2.0         # aperture, skew and mismatch allowance m
 WORD_BITS  = 25
@@ -26,13 +28,14 @@ EDGE       = 50e-12
 STEP = 5e-12
 
 COSIM = os.path.join(ROOT, "build", "cosim", "tdc_cosim.so")
-INCLUDES = ["circuits/wire_loads.spice", "circuits/sample_bank.spice", "circuits/tdc_core.spice"]
+INCLUDES = ["circuits/wire_loads.spice", "circuits/sampler.spice", "circuits/sample_bank.spice",
+            "circuits/tdc_core.spice"]
 
 STROBES = ["clk_s", "clk_sb", "clk_p", "clk_pb", "win_s", "win_p"]
-NODES = ["n_r0_s0", *[f"count{bit}" for bit in range(5)], *STROBES]
+NODES = [*model_blocks.RING_NODES, *[f"count{bit}" for bit in range(5)], *STROBES]
 OUTPUTS = ["valid", *[f"code{bit}" for bit in range(tdc.CODE_BITS)]]
-PROBES = [f"v(xcore.{node})" for node in NODES] + [f"v({node})" for node in OUTPUTS] + ["i(vddo)", "i(vdda)"]
-NAMES = NODES + OUTPUTS + ["ivddo", "ivdda"]
+PROBES = [f"v(xcore.{node})" for node in NODES] + [f"v({node})" for node in OUTPUTS] + ["v(vref)", "i(vddo)", "i(vdda)"]
+NAMES = NODES + OUTPUTS + ["vref", "ivddo", "ivdda"]
 PLAN_PROBES = ["v(xcore.n_r0_s0)", "v(xcore.clk_s)", "v(xcore.clk_p)"]
 
 
@@ -44,17 +47,10 @@ def environment():
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "root": ROOT,
         }
     except (KeyError, ValueError) as error:
         raise MeasureError(f"the signoff environment lacks {error}") from None
-
-
-def trim_code():
-    path = os.path.join(ROOT, "trim", "typical.txt")
-    lines = [line.strip() for line in open(path) if line.strip() and not line.startswith("#")]
-    if len(lines) != 1 or not lines[0].isdigit() or not 0 <= int(lines[0]) <= 7:
-        raise MeasureError(f"{path} must hold one trim code from 0 to 7")
-    return int(lines[0])
 
 
 def pwl_points(edges, vdd):
@@ -111,6 +107,9 @@ def deck_lines(env, code):
         "* analog top",
         f"xcore start stop en trim2 trim1 trim0 {words} vddo vdda 0 tdc_core",
         "",
+        "* the comparators' decision level, for the model's node times",
+        "xreference vref vdda 0 sampler_reference",
+        "",
         "* logic, co-simulated; the first node of a bracket is the vector's top bit",
         f"ato_logic [clk rst_n en start stop {word_nodes}]",
         f"+ [d_clk d_rst_n d_en d_start d_stop {start_bits} {stop_bits}] to_logic",
@@ -123,59 +122,6 @@ def deck_lines(env, code):
         f".tran {STEP:.6g} {tdc.stop_time():.6g}",
     ]
     return lines
-
-
-# ---------------------------------------------------------------- simulator
-class Simulator:
-    """ngspice in pipe mode, so the run can pause, place the next
-    conversion from what the CCRO has done so far, and go on."""
-
-    FAILURES = ("aborted", "timestep too small", "transient op finished")
-
-    def __init__(self, folder, deck):
-        self.folder = folder
-        self.log = open(os.path.join(folder, "whole.log"), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.marks = 0
-        self.started = False
-
-    def send(self, *commands):
-        """Run commands and wait until ngspice has done them all."""
-        self.marks += 1
-        mark = f"done_{self.marks}"
-        for command in (*commands, f"echo {mark}"):
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.flush()
-        for line in self.process.stdout:
-            self.log.write(line)
-            text = line.strip().lower()
-            if text == mark:
-                self.log.flush()
-                return
-            if "->" not in text and (text.startswith("error") or any(failure in text for failure in self.FAILURES)):
-                self.close()
-                raise MeasureError(f"ngspice failed in the whole run: {line.strip()}")
-        self.close()
-        raise MeasureError("ngspice ended in the whole run; see whole.log")
-
-    def run_until(self, instant):
-        self.send("delete all", f"stop when time > {instant:.12g}", "resume" if self.started else "run")
-        self.started = True
-
-    def finish(self):
-        self.send("delete all", "resume")
-
-    def waves(self, name, probes, names):
-        self.send(f"wrdata {name} " + " ".join(probes))
-        return read_wrdata(os.path.join(self.folder, name), names)
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
-        self.log.close()
 
 
 # ---------------------------------------------------------------- whole run
@@ -192,7 +138,7 @@ def whole_run(env, code):
     if not os.path.exists(link):
         os.symlink(COSIM, link)
 
-    simulator = Simulator(env["folder"], deck)
+    simulator = Simulator(env["folder"], deck, "whole.log")
     simulator.send("set num_threads=1", "set xtrtol=7", "save " + " ".join(PROBES))
     starts, stops = [tdc.CALIBRATION[0]], [tdc.CALIBRATION[1]]
     plan_names = ["n_r0_s0", "clk_s", "clk_p"]
@@ -275,15 +221,71 @@ def figures(waves, starts, stops, vdd):
     # one clk period with a conversion in it
     begin = tdc.conversion_edge(2)
     print(f"power_mw = {tdc.mean_power(waves, ('ivddo', 'ivdda'), vdd, begin, begin + tdc.CLOCK_PERIOD) * 1e3:.4f}")
+    return readings
+
+
+# ---------------------------------------------------------------- model
+def whole_run_parameters(waves, starts, stops, vdd):
+    """Node times, T, tau_c, tau and the strobe latencies from the whole
+    run's own waveforms, in ps."""
+    time, reference = waves["vref"]
+    level = float(np.mean(reference[time > SETTLE]))
+    edges = model_blocks.node_edges(waves, level, SETTLE)
+    period, zero, rise, fall = model_blocks.ring_timing(edges, SETTLE)
+    lsb = period / tdc.STEPS
+
+    zero_rises = crossings(*waves["n_r0_s0"], level, 1)
+    delays = counter.counter_delays(counter.bit_changes(waves, vdd, SETTLE), zero_rises, lsb,
+                                    counter.WINDOW_CENTRE_LSB)
+    taus = [*tdc.strobe_delays(waves, "clk_s", "clk_sb", vdd, period),
+            *tdc.strobe_delays(waves, "clk_p", "clk_pb", vdd, period)]
+    tau = float(np.mean(taus)) * lsb
+    parameters = {
+        "period": period, "ring_zero": zero, "node_rise": rise, "node_fall": fall,
+        "tau_c": float(np.mean(np.concatenate(list(delays.values())))) * lsb,
+        "tau": tau,
+        "start_latency": float(np.mean([tdc.latency(waves, "clk_s", vdd, start) for start in starts])),
+        "stop_latency": float(np.mean([tdc.latency(waves, "clk_p", vdd, stop) for stop in stops])),
+        "word_delay": tau + model.WORD_ALLOWANCE * 1e-12,
+    }
+    return {name: np.asarray(value) * 1e12 for name, value in parameters.items()}
+
+
+def model_agreement(env, code, waves, starts, stops, readings):
+    """Codes of the model on the whole run's own edges, with the samplers'
+    shifts from a short block run of this corner, against the transistors."""
+    parameters = whole_run_parameters(waves, starts, stops, env["vdd"])
+    blocks, _ = model_blocks.block_parameters(env, code, counter_path=False)
+    for half in model_blocks.HALVES:
+        for direction in ("rise", "fall"):
+            parameters[f"{half}_{direction}_shift"] = blocks[f"{half}_{direction}_shift"]
+
+    folder = os.path.join(env["folder"], "model")
+    os.makedirs(folder, exist_ok=True)
+    model.write_parameters(os.path.join(folder, "model.params"), parameters, "whole run and sampler block run")
+    rows = [(index + 1, start * 1e12, stop * 1e12) for index, (start, stop) in enumerate(zip(starts, stops))]
+    model.write_stimulus(os.path.join(folder, "stimulus.txt"), rows)
+    program = model.build_player(env["folder"], ROOT)
+    modelled = model.read_codes(model.play(program, folder), [row[0] for row in rows])
+
+    differences = []
+    for index, ((model_code, model_valid), (circuit_code, _)) in enumerate(zip(modelled, readings)):
+        if not model_valid:
+            raise MeasureError(f"the model gave no valid code for conversion {index}")
+        difference = (model_code - circuit_code + tdc.CODE_RANGE // 2) % tdc.CODE_RANGE - tdc.CODE_RANGE // 2
+        differences.append(difference)
+        print(f"model_code{index} = {model_code}")
+    print(f"model_error_max_lsb = {max(abs(value) for value in differences)}")
 
 
 # ---------------------------------------------------------------- main
 def main():
     env = environment()
-    code = trim_code()
+    code = tdc.trim_code(ROOT)
     print(f"trim_code = {code}")
     waves, starts, stops = whole_run(env, code)
-    figures(waves, starts, stops, env["vdd"])
+    readings = figures(waves, starts, stops, env["vdd"])
+    model_agreement(env, code, waves, starts, stops, readings)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # tdc.py  whole-converter stimulus, timing and code readout
 # ----------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 
 from measure import counter
@@ -47,6 +49,20 @@ def read_instants(count=len(INTERVALS)):
 
 def stop_time(count=len(INTERVALS)):
     return read_instants(count)[-1] + 0.1e-9
+
+
+# ---------------------------------------------------------------- trim
+def trim_code(root):
+    """The committed typical trim code."""
+    path = os.path.join(root, "trim", "typical.txt")
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(lines) != 1 or not lines[0].isdigit() or not 0 <= int(lines[0]) <= 7:
+        raise MeasureError(f"{path} must hold one trim code from 0 to 7")
+    return int(lines[0])
 
 
 # ---------------------------------------------------------------- ccro phase

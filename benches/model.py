@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py  DNL and INL of the model from block runs
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import model, model_blocks, tdc  # noqa: E402
+from measure.edges import MeasureError       # noqa: E402
+
+CONVERSIONS = 65536
+SEED = 1
+SPAN = (500.0, 1500.0)
+
+# The held half's strobe sits in the middle of the bin at this phase, well
+# inside the lower half of the period, so its word is the same every time.
+HELD_PHASE_LSB = 7.5
+
+
+def environment():
+    try:
+        return {
+            "folder": os.environ["SIGNOFF_DIR"],
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "root": ROOT,
+        }
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the signoff environment lacks {error}") from None
+
+
+# ---------------------------------------------------------------- code density
+def density_run(program, folder, parameters, held, intervals):
+    """Codes of every interval with one half's strobe held at a ring phase;
+    their phase histogram measures the bins of the other half."""
+    os.makedirs(folder, exist_ok=True)
+    model.write_parameters(os.path.join(folder, "model.params"), parameters, f"{held} strobe held")
+    phase = model.mid_bin(parameters, held, HELD_PHASE_LSB)
+    rows = model.fixed_phase_stimulus(parameters, held, phase, intervals)
+    model.write_stimulus(os.path.join(folder, "stimulus.txt"), rows)
+    readings = model.read_codes(model.play(program, folder), [row[0] for row in rows])
+    invalid = sum(not valid for _, valid in readings)
+    if invalid:
+        raise MeasureError(f"{invalid} model conversions with the {held} strobe held gave no valid code")
+    return model.phase_density([code for code, _ in readings])
+
+
+def main():
+    env = environment()
+    code = tdc.trim_code(ROOT)
+    parameters, extra = model_blocks.block_parameters(env, code)
+    lsb = parameters["period"] / model.STEPS
+
+    print(f"trim_code = {code}")
+    print(f"period_ps = {parameters['period']:.3f}")
+    print(f"lsb_ps = {lsb:.4f}")
+    print(f"tau_c_lsb = {parameters['tau_c'] / lsb:.3f}")
+    print(f"tau_lsb = {parameters['tau'] / lsb:.3f}")
+    print(f"decision_level_v = {extra['level']:.4f}")
+    print(f"sense_crossing_v = {extra['sense_level']:.4f}")
+    latch = np.array([extra["timing"]["rise"][unit] - extra["timing"]["fall"][unit] for unit in model_blocks.UNITS])
+    print(f"latch_rise_minus_fall_rms_ps = {np.sqrt(np.mean(latch ** 2)) * 1e12:.3f}")
+    for half in model_blocks.HALVES:
+        difference = parameters[f"{half}_rise_shift"] - parameters[f"{half}_fall_shift"]
+        print(f"{half}_shift_difference_max_lsb = {model.worst(difference - np.mean(difference)) / lsb:.3f}")
+
+    program = model.build_player(env["folder"], ROOT)
+    intervals = np.random.default_rng(SEED).uniform(*SPAN, CONVERSIONS)
+    dnl_worst, inl_worst = [], []
+    for held, measured in (("start", "stop"), ("stop", "start")):
+        _, dnl, inl = density_run(program, os.path.join(env["folder"], f"{held}_held"), parameters, held,
+                                      intervals)
+        dnl_worst.append(model.worst(dnl))
+        inl_worst.append(model.worst(inl))
+        print(f"{measured}_dnl_lsb = {abs(dnl_worst[-1]):.3f}")
+        print(f"{measured}_inl_lsb = {abs(inl_worst[-1]):.3f}")
+    print(f"dnl_lsb = {abs(model.worst(dnl_worst)):.3f}")
+    print(f"inl_lsb = {abs(model.worst(inl_worst)):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        sys.exit(f"model bench: {error}")
