@@ -78,8 +78,9 @@ The first review found ten faults, R1 to R10.
      - Breaks the function at the port
      - valid is pipelined with the code and needs exactly one start and one
        stop in the period, from Gray event counters read at clk.
-     - tdc bench (four valid codes); the logic bench cases with a missing
-       start, a missing stop, a doubled stop and an en toggle are *pending*.
+     - tdc bench (four valid codes); logic bench (``make logic``) cases
+       missing_start, missing_stop, doubled_stop and enable_toggled, each
+       with valid low on exactly the codes that it affects.
    * - R6
      - At tau = 0.35 T the tau_c window held three trim steps, and tau_c/T
        drifts by up to 1 LSB at slow.

@@ -20,7 +20,8 @@ estimate until the bank is drawn (`circuits/wire_loads.spice`). The whole
 converter, as transistors with its logic in the loop, converts the four
 intervals at the four corners of the sign-off. The sampler's rising and
 falling decisions do not match under mismatch, and the model, the trim
-search and the logic's own bench and flow are not built yet (section 5).
+search and the logic's flow are not built yet (section 5). The logic passes
+its own bench and reset test around the real-number model (section 2.5).
 
 ## 1. Block diagram
 
@@ -144,6 +145,78 @@ The counter bench reads τc 0.35 to 0.41 LSB later than the whole
 converter's run at typical (section 2.1); the margin rows use the latter.
 Each code step moves τc by about 2 LSB.
 
+### 2.5 Logic
+
+`signoff sim signoff/ridtdc.toml logic --corner typical` (also `make
+logic`) runs the logic's self-checking bench and its reset test in Icarus
+(`benches/logic.py`, `benches/logic_bench.sv`, `benches/logic_reset.sv`).
+No corner bears on them. The logic runs inside the real-number model with
+ideal taps, every tap 1/30 of a 436 ps period and every node high for half
+of it. Ideal taps are right for this bench, because the logic sees only the
+words, and tap errors belong to the model's own bench.
+
+Every clk period holds a conversion, except where a case drops or doubles
+an edge, with the start 0.51 to 4.86 ns after the clk edge. Code and valid
+are read 300 ps after every clk edge. The expected code is (φstop −
+φstart) mod 300, each strobe's position rounded down to its bin, and no
+strobe lies within 0.05 LSB of a bin edge. A
+conversion is expected valid when its period holds exactly one start and
+one stop, en is high from the clk edge before that period to the edge that
+ends it, and rst_n is high from that same first edge until the code is
+read. Valid therefore stays low for the first whole clk period after en
+rises, and likewise after rst_n rises while the reset synchroniser
+releases. A read is wrong when valid differs from its expected value or is
+unknown, or when valid is high and the code is wrong or unknown. The
+`failures` figure counts wrong reads.
+
+Intervals of 0.5 to 1.5 ns give codes 34 to 103. The other codes come from
+intervals of 0 to 4.35 ns with both edges still in one clk period (the
+last word settles 9.33 ns after its clk edge), since the logic sees only
+words. A start late in the count carries the stop past the counter's step
+from 9 to 0, so the code wraps through 300.
+
+The cases and their results are listed below, from the run above on this
+release.
+
+| Case | What it checks | Reads | Wrong |
+|---|---|---|---|
+| power_up | two reads before the first code, the first conversion masked by the reset release, then two valid codes | 5 | 0 |
+| missing_start | valid low on exactly the code of a period with a stop alone, right codes on either side | 5 | 0 |
+| missing_stop | the same for a period with a start alone | 5 | 0 |
+| doubled_stop | the same for a second stop 600 ps after the first | 5 | 0 |
+| doubled_start | the same for a second start 300 ps after the first | 5 | 0 |
+| enable_low | en low for three periods, falling and rising mid-period | 8 | 0 |
+| enable_toggled | en low for 2 ns across one clk edge, three codes masked | 6 | 0 |
+| enable_rise_before_edge | en rising 20 ps before a clk edge | 6 | 0 |
+| enable_rise_after_edge | en rising 20 ps after a clk edge | 7 | 0 |
+| reset_mid_run | rst_n low for 2.7 periods while conversions go on | 7 | 0 |
+| switch_over | start and stop 0.2 LSB below and above phases 0 and 15, paired with each other and with mid-half partners, every interval of 0.5 to 1.5 ns, through the counter states | 72 | 0 |
+| code_sweep | every code from 0 to 299 once, from a mid-bin start at each of the 300 positions, 147 codes wrapping through 300 | 300 | 0 |
+
+The run printed `failures = 0` over 431 reads and `reset_unknown_outputs =
+0` over 24 clk edges, in 1.7 s of wall-clock time on one core.
+
+The reset test starts with the bank words unknown, as the bank's latches
+power up, until the model's first strobes settle. Counting clk periods
+from 0, a lone stop comes in period 3 and a lone start in period 4, then a
+conversion in every period. En and the edges are defined throughout. rst_n falls again
+in period 12 for 2.7 periods. Both outputs are checked 1 ps after every
+clk edge from the first edge after the first release. Note that the
+encoder functions cast to two-state integers, which turn unknown bits into
+0, so in this RTL simulation unknown words give a known but meaningless
+code while valid is low. A gate-level simulation, which was not run, can
+be expected to give an unknown code there, still with valid low.
+
+The planted fault `tests/faults/encoder_pivot_slip.patch` unfolds the far
+path's ones count about pivot 7 while its unary code is built about pivot
+8, so phases 26 to 2 and 11 to 17 read one LSB low. Applied by hand to a
+copy of the tree, it gave `failures = 215`: every case failed, switch_over
+with 40 of 72 reads and code_sweep with 160 of 300 reads wrong, each by one
+LSB. The sign-off's fault check, run alone, reported it caught by the
+logic_bench row. Moving both pivots of the far path from 8 to 7 or to 9
+changes no code, because that path is used only where its own count is far
+from its ends, so that slip is no fault.
+
 ## 3. Use
 
 Both commands do their own set-up on a fresh machine (the d_cosim library
@@ -156,7 +229,8 @@ is built from source and the CCRO core drawn into `build/`).
 
 Other targets are `make ccro` (CCRO bench at one corner, `CORNER=slow_hot`
 for another), `make sampler` (tap comparator, 8 mismatch samples),
-`make counter` (counter path at all 8 trim codes), `make ccro-mismatch`
+`make counter` (counter path at all 8 trim codes), `make logic` (the
+logic's bench and reset test), `make ccro-mismatch`
 (32 samples at typical), `make crossings` (section 6), `make layout` and
 `make signoff` (both configurations).
 
@@ -181,6 +255,7 @@ simulations shared the machine's eight cores, one core each.
 | sampler (ring and strobe decks, mean of 8 samples) | 60 s | 72 s | 102 s | 102 s | 64 s |
 | tdc (whole circuit, 70 ns) | 20 min | 13.4 min | 11.1 min | 11.3 min | 14.7 min |
 | counter (104 periods, one trim code) | not budgeted | about 3 min | about 3 min | about 3 min | about 3 min |
+| logic (Icarus, no corner) | 2 min | 1.7 s | | | |
 
 The 36 ccro runs (4 corners, nominal and 8 mismatch samples) took 5.6
 minutes on four cores and 21.5 CPU minutes; the four counter runs 3.7
@@ -198,8 +273,7 @@ Every row not met and every part not built yet stands in `signoff/pending`
 with its reason. The sampler_shift row is missed at every corner (section
 2.3). The real-number model (and with it the model agreement and DNL rows
 and the model's use of each sampler's shifts), the trim search, the
-logic's self-checking bench, reset test and flow, their two planted faults
-and the datasheet are not built. The crossings of the specification's
+logic's flow, the planted tap-load fault and the datasheet are not built. The crossings of the specification's
 ranges were run in part (section 6).
 
 Some budgets of the plan are missed although their rows are met:
