@@ -21,8 +21,8 @@ RING_NODES = ccro.NODES
 # counter path runs at the trim code, and a spare pulse generator with its
 # tau chains and a half's strobe load times the strobes.
 STEP = 5e-12
-SETTLE = 3e-9
-RUN = 8e-9
+SETTLE = 2.5e-9
+RUN = 7e-9
 START_EDGE = 4.0e-9
 STOP_EDGE = 4.6e-9
 PULSE = 3e-9
@@ -37,13 +37,20 @@ AFTER = 0.45
 # ---------------------------------------------------------------- latch run
 # Every latch sees its own and partner nets swap with the slopes and the
 # crossing level of the ring run, once a clk period, in a rising-node and a
-# falling-node direction by turns. Where the crossing falls against the clk
-# edge is halved each time by successive approximation, until the latch
-# decides on it. The first four periods check both ends of the range.
-SKEW_RANGE = 150e-12
-SKEW_STEPS = 11
-LATCH_CLOCK = 1.2e-9
-LATCH_READ = 1.1e-9
+# falling-node direction by turns. The crossing may come after the clk edge
+# and still be seen, because a slow corner's latch decides well after it.
+# Where it falls against the edge is halved each time by successive
+# approximation, and a latch still undecided at the read is taken by the
+# side it leans to. The first four periods check both ends of the range. The
+# clk stays low for most of each period because the drains of the latch
+# need over 1 ns at slow_cold to recharge after a slow decision, as they
+# have between conversions in the bank.
+SKEW_RANGE = (-200e-12, 100e-12)
+SKEW_STEPS = 10
+LATCH_CLOCK = 2e-9
+LATCH_EDGE = 1.3e-9
+LATCH_HIGH = 0.6e-9
+LATCH_READ = 0.55e-9
 SOURCE_OHMS = 100
 
 INCLUDES = ["circuits/wire_loads.spice", "circuits/sampler.spice", "circuits/sample_bank.spice"]
@@ -142,8 +149,8 @@ def latch_deck(env):
         *[f'.include "{os.path.join(env["root"], name)}"' for name in INCLUDES],
         "",
         f"vdda vdda 0 pwl(0 0 100p {vdd})",
-        f"vclk clk_source 0 pulse(0 {vdd} {LATCH_CLOCK / 2:.6g} {EDGE:.6g} {EDGE:.6g} "
-        f"{LATCH_CLOCK / 2 - EDGE:.6g} {LATCH_CLOCK:.6g})",
+        f"vclk clk_source 0 pulse(0 {vdd} {LATCH_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} "
+        f"{LATCH_HIGH - EDGE:.6g} {LATCH_CLOCK:.6g})",
         "rclk clk_source clk 10",
     ]
     for unit in UNITS:
@@ -219,14 +226,14 @@ def latch_timing(env, level, slopes):
         """Swap every latch's inputs skew before its next clk edge and read
         q before the edge after; returns (q high, undecided)."""
         nonlocal cycle
-        clock = (cycle + 0.5) * LATCH_CLOCK
+        clock = cycle * LATCH_CLOCK + LATCH_EDGE
         commands = []
         for unit, skew in zip(UNITS, skews):
             ramps[unit].swap(clock - skew, level, slopes["rise" if rising else "fall"], vdd, rising)
             commands += [f"alter @va_{unit}[pwl] = [ {Ramps.text(ramps[unit].own)} ]",
                          f"alter @vb_{unit}[pwl] = [ {Ramps.text(ramps[unit].partner)} ]"]
         simulator.send(*commands)
-        simulator.run_until(cycle * LATCH_CLOCK + LATCH_READ)
+        simulator.run_until(clock + LATCH_READ)
         cycle += 1
         waves = simulator.waves("latches_q.txt", probes, UNITS)
         levels = np.array([waves[unit][1][-1] for unit in UNITS])
@@ -235,23 +242,24 @@ def latch_timing(env, level, slopes):
     count = len(UNITS)
     try:
         simulator.send("set num_threads=1", "save " + " ".join(probes))
-        simulator.run_until(0.2e-9)
-        after_rise, undecided_a = trial(np.full(count, SKEW_RANGE), True)
-        after_fall, undecided_b = trial(np.full(count, SKEW_RANGE), False)
-        before_rise, undecided_c = trial(np.full(count, -SKEW_RANGE), True)
-        before_fall, undecided_d = trial(np.full(count, -SKEW_RANGE), False)
+        low_end, high_end = SKEW_RANGE
+        after_rise, undecided_a = trial(np.full(count, high_end), True)
+        after_fall, undecided_b = trial(np.full(count, high_end), False)
+        before_rise, undecided_c = trial(np.full(count, low_end), True)
+        before_fall, undecided_d = trial(np.full(count, low_end), False)
         if np.any(undecided_a | undecided_b | undecided_c | undecided_d) or np.any(after_rise == after_fall) \
                 or np.any(before_rise != after_fall) or np.any(before_fall != after_rise):
-            raise MeasureError(f"a latch does not decide within {SKEW_RANGE * 1e12:.0f} ps of the crossing")
+            raise MeasureError(f"a latch does not decide between {low_end * 1e12:.0f} and {high_end * 1e12:.0f} ps "
+                               "of the crossing before its clk edge")
 
-        bounds = {direction: [np.full(count, -SKEW_RANGE), np.full(count, SKEW_RANGE)] for direction in (True, False)}
+        bounds = {direction: [np.full(count, low_end), np.full(count, high_end)] for direction in (True, False)}
         for _ in range(SKEW_STEPS):
             for rising in (True, False):
                 low, high = bounds[rising]
                 middle = (low + high) / 2
-                level_high, undecided = trial(middle, rising)
+                level_high, _ = trial(middle, rising)
                 settled = level_high == (after_rise if rising else after_fall)
-                bounds[rising] = [np.where(undecided | ~settled, middle, low), np.where(undecided | settled, middle, high)]
+                bounds[rising] = [np.where(settled, low, middle), np.where(settled, middle, high)]
     finally:
         simulator.close()
     return {("rise" if rising else "fall"): dict(zip(UNITS, (low + high) / 2))
