@@ -15,7 +15,7 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro sampler ccro-mismatch crossings signoff clean
+.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro sampler flow ccro-mismatch crossings signoff clean
 
 all: cosim
 
@@ -23,7 +23,8 @@ all: cosim
 setup:
 	@$(PYTHON) -c 'import numpy' 2> /dev/null || $(PYTHON) -m pip install --quiet numpy
 	@$(PYTHON_EXE) -c 'import klayout.db' 2> /dev/null || $(PYTHON_EXE) -m pip install --quiet klayout
-	@for tool in ngspice verilator signoff; do \
+	@$(PYTHON) -c 'import yaml' 2> /dev/null || $(PYTHON) -m pip install --quiet pyyaml
+	@for tool in ngspice verilator yosys openroad signoff; do \
 	  command -v $$tool > /dev/null || { echo "$$tool is not installed"; exit 1; }; \
 	done
 
@@ -71,6 +72,11 @@ counter: setup layout
 
 sampler: setup layout
 	signoff sim $(SIGNOFF_CONFIG) sampler --corner $(CORNER) -j $(JOBS)
+
+# ---------------------------------------------------------------- logic flow
+# The stock OpenROAD flow on two cores, then each corner timed alone.
+flow: setup
+	$(PYTHON) flow/run.py
 
 counter-corners: setup
 	for corner in typical slow_hot slow_cold fast_cold; do \

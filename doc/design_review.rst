@@ -39,8 +39,9 @@ The first review found ten faults, R1 to R10.
        and 5 counter B samplers each). Both words stay static until the next
        conversion and the logic reads them on clk alone.
      - tdc bench with the 0.5 ns interval and start phases a quarter period
-       apart (conversion_typical now, intervals at every corner); the flow's
-       bank input constraints are *pending*.
+       apart (conversion_typical now, intervals at every corner); the flow
+       bench times the bank words from the transistor figures at slow and
+       fast (README, section 2.5).
    * - R2
      - A minimum tap buffer through three transmission gates into five TSPC
        clocks has an edge of about 750 ps against a 180 ps half period.
@@ -78,8 +79,10 @@ The first review found ten faults, R1 to R10.
      - Breaks the function at the port
      - valid is pipelined with the code and needs exactly one start and one
        stop in the period, from Gray event counters read at clk.
-     - tdc bench (four valid codes); the logic bench cases with a missing
-       start, a missing stop, a doubled stop and an en toggle are *pending*.
+     - tdc bench (four valid codes); the flow bench times the event
+       counters into clk over the whole start and stop range at slow and
+       fast; the logic bench cases with a missing start, a missing stop, a
+       doubled stop and an en toggle are *pending*.
    * - R6
      - At tau = 0.35 T the tau_c window held three trim steps, and tau_c/T
        drifts by up to 1 LSB at slow.

@@ -375,3 +375,11 @@ core first, so on a fresh clone they would stop on a missing GDS (found by
 reading the Makefile; not run on a fresh clone). Those targets now depend
 on `make layout`, whose set-up installs the KLayout module where it is
 missing.
+
+34. Clock latency range stopped synthesis
+=========================================
+
+The first constraints gave start and stop their whole lag behind clk in one
+command (``set_clock_latency -source -early 0.5 -late 5.0``), and the flow
+stopped in synthesis with STA-0567, because OpenSTA takes one value a
+command. The early and the late latency now have a line each.

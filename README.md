@@ -20,7 +20,9 @@ estimate until the bank is drawn (`circuits/wire_loads.spice`). The whole
 converter, as transistors with its logic in the loop, converts the four
 intervals at the four corners of the sign-off. The sampler's rising and
 falling decisions do not match under mismatch, and the model, the trim
-search and the logic's own bench and flow are not built yet (section 5).
+search and the logic's own bench are not built yet (section 5). The logic
+is hardened by the stock OpenROAD flow, clean and with positive slack at
+both corners (section 2.5).
 
 ## 1. Block diagram
 
@@ -80,6 +82,18 @@ within 0.1 LSB of the A/B switch-over. The window is 182 ps at typical,
 sampler clock in its middle. With trim code 6 the same runs gave the same
 codes, errors within 0.001 LSB, and a τc − m of only 0.54 LSB at typical
 and 0.59 LSB at fast_cold ("ridtdc design failures", entry 32).
+
+The strobe latencies below run from the start or stop source edge to the
+rise of that half's sampler clock (A) and of its τ-delayed copy (B), read
+from the waveforms of the same runs. Start and stop agree within 0.6 ps.
+They constrain the bank words at the logic's inputs (section 2.5).
+
+| Corner | A strobe | B strobe |
+|---|---|---|
+| typical | 327 ps | 509 ps |
+| slow_hot | 497 ps | 785 ps |
+| slow_cold | 497 ps | 772 ps |
+| fast_cold | 232 ps | 354 ps |
 
 ### 2.2 CCRO core, extracted
 
@@ -144,6 +158,43 @@ The counter bench reads τc 0.35 to 0.41 LSB later than the whole
 converter's run at typical (section 2.1); the margin rows use the latter.
 Each code step moves τc by about 2 LSB.
 
+### 2.5 Logic flow
+
+`rtl/tdc_logic.sv` is hardened by the stock OpenROAD flow for
+sg13g2_stdcell (`flow/config.mk`, `flow/constraint.sdc`), run on two cores
+from a clean folder under `build/flow` by `flow/run.py` (`make flow`). The
+script then times the routed design once at each corner with only that
+corner's Liberty loaded, on the flow's extraction, with a 5 % derate on
+every cell and net delay, early and late.
+
+clk runs at 100 MHz. start and stop are clocks of the same period whose
+source latency spans 0.5 to 5 ns and 0.5 to 6.5 ns after clk, so setup is
+checked at the late edge and hold at the early one. A bank word changes
+once a conversion, at least 0.300 ns after its edge (A strobe 232 ps and
+clock to q 68 ps at fast_cold) and at most 0.975 ns after it (B strobe
+772 ps and clock to q 203 ps at slow_cold). en and rst_n arrive 0.1 to
+2 ns after clk, and code and valid are due 2 ns before the next edge.
+
+`signoff sim signoff/ridtdc.toml flow --corner typical` gave the figures
+below, each the worst over the design.
+
+| Figure | Value |
+|---|---|
+| Detailed-route DRC violations | 0 |
+| Derate | 5 % |
+| Setup slack, slow (1.08 V, 125 °C) | 1.169 ns |
+| Hold slack, slow | 0.262 ns |
+| Setup slack, fast (1.32 V, −40 °C) | 2.623 ns |
+| Hold slack, fast | 0.109 ns |
+
+The run took 5.3 minutes of wall-clock time and 8.7 CPU minutes against a
+budget of 10 minutes. The routed logic holds 1,421 cells without fill,
+among them 73 flip-flops, 36 clock buffers and inverters and 145
+timing-repair buffers. The worst setup path runs from the held start word
+through the encoder to the code register. The flow's own `make lvs` fails
+as installed, so the logic has no LVS. Both corners are timed on the
+flow's single nominal RC extraction.
+
 ## 3. Use
 
 Both commands do their own set-up on a fresh machine (the d_cosim library
@@ -156,7 +207,8 @@ is built from source and the CCRO core drawn into `build/`).
 
 Other targets are `make ccro` (CCRO bench at one corner, `CORNER=slow_hot`
 for another), `make sampler` (tap comparator, 8 mismatch samples),
-`make counter` (counter path at all 8 trim codes), `make ccro-mismatch`
+`make counter` (counter path at all 8 trim codes), `make flow` (logic
+flow, section 2.5), `make ccro-mismatch`
 (32 samples at typical), `make crossings` (section 6), `make layout` and
 `make signoff` (both configurations).
 
@@ -191,6 +243,8 @@ release's circuits and benches), with an empty HOME, took 18.1 minutes of
 wall-clock time and 129 CPU minutes on the machine's eight cores, against
 35 minutes, with every corner, sample and check; its sign-off figures
 equal those of section 2. The same run of the first cut took 62 minutes.
+The logic flow (section 2.5), which has no corner, takes about 5 minutes
+on two cores against its budget of 10.
 
 ## 5. Open items
 
@@ -198,7 +252,7 @@ Every row not met and every part not built yet stands in `signoff/pending`
 with its reason. The sampler_shift row is missed at every corner (section
 2.3). The real-number model (and with it the model agreement and DNL rows
 and the model's use of each sampler's shifts), the trim search, the
-logic's self-checking bench, reset test and flow, their two planted faults
+logic's self-checking bench and reset test, their two planted faults
 and the datasheet are not built. The crossings of the specification's
 ranges were run in part (section 6).
 
