@@ -15,7 +15,7 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro sampler ccro-mismatch crossings signoff clean
+.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro sampler trim ccro-mismatch crossings signoff clean
 
 all: cosim
 
@@ -71,6 +71,17 @@ counter: setup layout
 
 sampler: setup layout
 	signoff sim $(SIGNOFF_CONFIG) sampler --corner $(CORNER) -j $(JOBS)
+
+# The trim bench at typical, then its printed best_code into the committed
+# file. signoff sim fails whenever the committed code differs, which is the
+# case this target mends, so its status is left to the log: a run that
+# printed no best_code stops here.
+TRIM_FILE := trim/typical.txt
+TRIM_RUN  := build/trim
+
+trim: setup layout
+	signoff sim $(SIGNOFF_CONFIG) trim --corner typical -j 1 --out $(TRIM_RUN) || true
+	$(PYTHON) -m trim.search $(TRIM_RUN)/spec/trim/typical/command.log --output $(TRIM_FILE)
 
 counter-corners: setup
 	for corner in typical slow_hot slow_cold fast_cold; do \

@@ -132,9 +132,10 @@ class Simulator:
 
     FAILURES = ("aborted", "timestep too small", "transient op finished")
 
-    def __init__(self, folder, deck):
+    def __init__(self, folder, deck, log="whole.log"):
         self.folder = folder
-        self.log = open(os.path.join(folder, "whole.log"), "w")
+        self.log_name = log
+        self.log = open(os.path.join(folder, log), "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.marks = 0
@@ -155,9 +156,9 @@ class Simulator:
                 return
             if "->" not in text and (text.startswith("error") or any(failure in text for failure in self.FAILURES)):
                 self.close()
-                raise MeasureError(f"ngspice failed in the whole run: {line.strip()}")
+                raise MeasureError(f"ngspice failed, see {self.log_name}: {line.strip()}")
         self.close()
-        raise MeasureError("ngspice ended in the whole run; see whole.log")
+        raise MeasureError(f"ngspice ended early; see {self.log_name}")
 
     def run_until(self, instant):
         self.send("delete all", f"stop when time > {instant:.12g}", "resume" if self.started else "run")

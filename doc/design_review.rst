@@ -117,7 +117,9 @@ The first review found ten faults, R1 to R10.
        1 LSB test rejected every code.
      - Breaks the trim
      - Steps of 1 LSB, judged after removing each code's median offset.
-     - *pending* with the trim script and its tests.
+     - Trim search tests (steps, ties in both orders, truncated and
+       garbled captures, a model sweep with a known pass map) and the trim
+       bench at typical, where codes 5 to 7 pass every step.
 
 3. Findings of the second review
 ================================

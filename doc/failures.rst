@@ -375,3 +375,20 @@ core first, so on a fresh clone they would stop on a missing GDS (found by
 reading the Makefile; not run on a fresh clone). Those targets now depend
 on `make layout`, whose set-up installs the KLayout module where it is
 missing.
+
+34. Committed trim code differs from the trim search
+====================================================
+
+The trim bench at typical printed best_code = 6 against the committed code
+7, so its trim_committed row read 0. On the model the counter is coherent
+for τc between 0 and τ (12.27 LSB): below 0, sample A sees the next count
+late in the period, and code 4 (τc = −0.91 LSB) failed 58 of its 900 steps
+by 30 LSB. Codes 5 to 7 passed every step, and the run of passing codes
+ends at the last code, so its centre is code 6. Code 7 had been chosen from
+the whole-converter runs instead, which hold τc to the margin m = 2 LSB at
+every corner and at the fast, hot, low-supply crossing, where code 6 gave
+τc − m = −0.27 LSB (entry 32). The search judges typical parameters alone
+and allows no margin, so the two rules part by one code. Not mended yet:
+the committed code stays 7 and the row stands in the pending list until one
+rule is settled and the margin rows hold with the chosen code at every
+corner.

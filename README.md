@@ -19,8 +19,9 @@ estimated wire loads, and the wiring from the core's edge to the bank is an
 estimate until the bank is drawn (`circuits/wire_loads.spice`). The whole
 converter, as transistors with its logic in the loop, converts the four
 intervals at the four corners of the sign-off. The sampler's rising and
-falling decisions do not match under mismatch, and the model, the trim
-search and the logic's own bench and flow are not built yet (section 5).
+falling decisions do not match under mismatch, the model's bench and the
+logic's own bench and flow are not built yet, and the trim search on the
+model runs on stand-in CCRO and sampler parameters (sections 2.5 and 5).
 
 ## 1. Block diagram
 
@@ -144,6 +145,58 @@ The counter bench reads τc 0.35 to 0.41 LSB later than the whole
 converter's run at typical (section 2.1); the margin rows use the latter.
 Each code step moves τc by about 2 LSB.
 
+### 2.5 Trim
+
+The typical trim code is chosen on the real-number model with typical
+parameters. One ngspice run of the counter path (the drawn CCRO with both
+bank halves' idle inputs, counter_mux and johnson_counter with their
+sampler loads, and the start half's pulse generator and τ chains) steps
+through the eight trim codes by altering the trim sources between
+segments, so that every code sees the same mismatch draw. After each change
+the path runs 4 CCRO periods before τc is read over the next 12, and the
+count must step through its Johnson states in order. The model then runs
+each code with its own τc and every other parameter shared. It places 30
+start phases, each mid-way between two of the start half's decision
+instants, and at each steps the interval through one ring period in 1 LSB
+steps from 35 LSB, 900 conversions a code. A step passes when its code,
+less the code's median offset over the sweep, is within 1 LSB of the
+interval in LSB, and a code passes when every step does. The search keeps
+the centre of the widest run of passing codes and breaks a tie toward the
+smaller τc.
+
+The CCRO and sampler parameters of the model are a stand-in until the
+model's block runs exist. The period, ring zero and node crossings (at
+vdd/2) come from the trim run's own CCRO, τ and the strobe latency from its
+start half, every comparator shift is zero and the word delay is 400 ps.
+
+`signoff sim signoff/ridtdc.toml trim --corner typical -j 1` took 3.5
+minutes on one core and gave T = 436.19 ps (LSB 14.54 ps) and τ =
+12.27 LSB (0.409 T), 0.24 LSB below the whole-converter run of section
+2.1. The table below gives τc at each code, folded into one period about
+the middle of the window from 0 to τ in which the model's counter is
+coherent, with the steps that fail out of 900.
+
+| Code | τc median | τc range | Failing steps | Result |
+|---|---|---|---|---|
+| 0 | 21.06 LSB | 20.95 to 21.23 LSB | 450 | fails |
+| 1 | −6.88 LSB | −7.02 to −6.77 LSB | 418 | fails |
+| 2 | −4.91 LSB | −4.99 to −4.74 LSB | 322 | fails |
+| 3 | −2.90 LSB | −3.04 to −2.79 LSB | 162 | fails |
+| 4 | −0.91 LSB | −1.00 to −0.75 LSB | 58 | fails |
+| 5 | 1.12 LSB | 1.01 to 1.26 LSB | 0 | passes |
+| 6 | 3.06 LSB | 2.95 to 3.20 LSB | 0 | passes |
+| 7 | 5.06 LSB | 4.97 to 5.22 LSB | 0 | passes |
+
+Every failing step is off by 30 LSB, a coherence failure. Codes 5 to 7
+pass and the search chooses code 6. The run of passing codes ends at the
+last code, not at the window's upper edge, which lies about 7 LSB above
+code 7's τc. The committed code is 7, which keeps both counter-delay
+margin rows above 1.7 LSB at every corner and at the crossing of section
+6, so the
+trim_committed row fails and stands in `signoff/pending` ("ridtdc design
+failures", entry 34). `make trim` writes the search's code into
+`trim/typical.txt`.
+
 ## 3. Use
 
 Both commands do their own set-up on a fresh machine (the d_cosim library
@@ -156,9 +209,10 @@ is built from source and the CCRO core drawn into `build/`).
 
 Other targets are `make ccro` (CCRO bench at one corner, `CORNER=slow_hot`
 for another), `make sampler` (tap comparator, 8 mismatch samples),
-`make counter` (counter path at all 8 trim codes), `make ccro-mismatch`
-(32 samples at typical), `make crossings` (section 6), `make layout` and
-`make signoff` (both configurations).
+`make counter` (counter path at all 8 trim codes), `make trim` (the trim
+bench, whose chosen code it writes into `trim/typical.txt`), `make
+ccro-mismatch` (32 samples at typical), `make crossings` (section 6),
+`make layout` and `make signoff` (both configurations).
 
 The project needs `signoff`, the sign-off command installed on this machine.
 `signoff run signoff/ridtdc.toml` runs every bench at every corner and holds
@@ -181,6 +235,7 @@ simulations shared the machine's eight cores, one core each.
 | sampler (ring and strobe decks, mean of 8 samples) | 60 s | 72 s | 102 s | 102 s | 64 s |
 | tdc (whole circuit, 70 ns) | 20 min | 13.4 min | 11.1 min | 11.3 min | 14.7 min |
 | counter (104 periods, one trim code) | not budgeted | about 3 min | about 3 min | about 3 min | about 3 min |
+| trim (eight codes in one run, then 7,200 model conversions) | not budgeted | 3.5 min | not run | not run | not run |
 
 The 36 ccro runs (4 corners, nominal and 8 mismatch samples) took 5.6
 minutes on four cores and 21.5 CPU minutes; the four counter runs 3.7
@@ -196,10 +251,10 @@ equal those of section 2. The same run of the first cut took 62 minutes.
 
 Every row not met and every part not built yet stands in `signoff/pending`
 with its reason. The sampler_shift row is missed at every corner (section
-2.3). The real-number model (and with it the model agreement and DNL rows
-and the model's use of each sampler's shifts), the trim search, the
-logic's self-checking bench, reset test and flow, their two planted faults
-and the datasheet are not built. The crossings of the specification's
+2.3). The real-number model's bench and block runs (and with them the
+model agreement and DNL rows and the model's use of each sampler's
+shifts), the logic's self-checking bench, reset test and flow, their two
+planted faults and the datasheet are not built. The crossings of the specification's
 ranges were run in part (section 6).
 
 Some budgets of the plan are missed although their rows are met:
@@ -218,8 +273,10 @@ Some budgets of the plan are missed although their rows are met:
   146 s, against 60 s.
 
 With trim code 7 the smallest counter-delay margin over the four corners
-is τ − m − τc = 2.28 LSB at slow_cold; the trim search of the next step
-chooses the code. At slow_cold a strobe within a fraction of a ps of
+is τ − m − τc = 2.28 LSB at slow_cold. The trim search on the model
+chooses code 6 (section 2.5), which left τc − m at 0.54 LSB at typical,
+0.59 LSB at fast_cold and −0.27 LSB at the fast, hot, low-supply crossing
+(sections 2.1 and 6). At slow_cold a strobe within a fraction of a ps of
 a tap's decision instant leaves that latch undecided for more than 1 ns,
 and q keeps its previous level ("ridtdc design failures", entry 30). The
 findings of the design review and the run that covers each are kept in
