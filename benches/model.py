@@ -49,7 +49,12 @@ def density_run(program, folder, parameters, held, intervals):
     invalid = sum(not valid for _, valid in readings)
     if invalid:
         raise MeasureError(f"{invalid} model conversions with the {held} strobe held gave no valid code")
-    return model.phase_density([code for code, _ in readings])
+    bins, dnl, inl = model.phase_density([code for code, _ in readings])
+    with open(os.path.join(folder, "density.txt"), "w") as handle:
+        handle.write("# bin dnl_lsb inl_lsb\n")
+        for row in zip(bins, dnl, inl):
+            handle.write("%d %.5f %.5f\n" % row)
+    return bins, dnl, inl
 
 
 def main():
@@ -63,6 +68,7 @@ def main():
     print(f"lsb_ps = {lsb:.4f}")
     print(f"tau_c_lsb = {parameters['tau_c'] / lsb:.3f}")
     print(f"tau_lsb = {parameters['tau'] / lsb:.3f}")
+    print(f"count_shift_lsb = {parameters['count_shift'] / lsb:.3f}")
     print(f"decision_level_v = {extra['level']:.4f}")
     print(f"sense_crossing_v = {extra['sense_level']:.4f}")
     latch = np.array([extra["timing"]["rise"][unit] - extra["timing"]["fall"][unit] for unit in model_blocks.UNITS])

@@ -259,6 +259,7 @@ def model_agreement(env, code, waves, starts, stops, readings):
     for half in model_blocks.HALVES:
         for direction in ("rise", "fall"):
             parameters[f"{half}_{direction}_shift"] = blocks[f"{half}_{direction}_shift"]
+    parameters["count_shift"] = blocks["count_shift"]
 
     folder = os.path.join(env["folder"], "model")
     os.makedirs(folder, exist_ok=True)

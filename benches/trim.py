@@ -14,6 +14,7 @@ sys.path.insert(0, ROOT)
 from tdc import environment                         # noqa: E402
 from measure import counter                         # noqa: E402
 from measure import tdc as timing                   # noqa: E402
+from measure import model_blocks                     # noqa: E402
 from measure.pipe import Simulator                  # noqa: E402
 from measure.edges import MeasureError, crossings   # noqa: E402
 from trim import search                             # noqa: E402
@@ -40,10 +41,6 @@ PLAN_AFTER = 1.5e-9
 # A node further than this from its ideal phase means the CCRO is not in
 # its intended mode.
 MODE_TOLERANCE_LSB = 3.0
-
-# Not measured: the strobe-to-word delay only has to end before the next clk
-# edge, and no code depends on its value.
-WORD_DELAY_PS = 400.0
 
 # The netlist holds the cells' own subcircuits only; the samplers' idle
 # input and strobe loads come from their file.
@@ -205,59 +202,6 @@ def code_tau_c(waves, vdd, ring, lsb, code, begin, end, centre):
     return median + shift, float(np.min(delays)) + shift, float(np.max(delays)) + shift
 
 
-def node_times(waves, vdd, ring, period, begin):
-    """Mean rise and fall of every node at mid-rail, in s after a rise of
-    n_r0_s0, each from 0 to T."""
-    lsb = period / search.STEPS
-    rises, falls = [], []
-    for index, node in enumerate(NODES):
-        ring_index, stage = divmod(index, 5)
-        ideal = ((18 * stage + 20 * ring_index) % search.STEPS) * lsb
-        for direction, target, found in ((1, ideal, rises), (-1, ideal + period / 2, falls)):
-            edges = crossings(*waves[node], vdd / 2, direction)
-            edges = edges[edges >= max(begin, ring[0])]
-            if not len(edges):
-                raise MeasureError(f"{node} has no edge after lock")
-            offsets = np.array([edge - ring[ring <= edge][-1] for edge in edges])
-            moved = (offsets - target + period / 2) % period - period / 2
-            if np.max(np.abs(moved)) > MODE_TOLERANCE_LSB * lsb:
-                raise MeasureError(f"{node} lies {np.max(np.abs(moved)) / lsb:.2f} LSB from its phase; "
-                                   "the CCRO is not in its intended mode")
-            found.append((target + float(np.mean(moved))) % period)
-    return rises, falls
-
-
-def ccro_sampler_parameters(waves, vdd, begin):
-    """Model parameters of the CCRO and the sampling bank, times in ps.
-
-    Stand-in until the block runs exist: period, ring zero and the node
-    times at mid-rail come from this run's own CCRO, tau and the strobe
-    latency from its start half, every comparator shift is zero and the
-    word delay is a fixed value.
-    """
-    ring = timing.rises(waves, "n_r0_s0", vdd, begin)
-    period = counter.ring_period(ring)
-    rises, falls = node_times(waves, vdd, ring, period, begin)
-    taus = timing.strobe_delays(waves, "clk_s", "clk_sb", vdd, period) * period / search.STEPS
-    starts = timing.rises(waves, "start", vdd)
-    latency = float(np.mean([timing.latency(waves, "clk_s", vdd, edge) for edge in starts]))
-    zero = [0.0] * search.NODES
-    return {
-        "period": period * 1e12,
-        "ring_zero": ring[0] * 1e12,
-        "tau": float(np.mean(taus)) * 1e12,
-        "start_latency": latency * 1e12,
-        "stop_latency": latency * 1e12,
-        "word_delay": WORD_DELAY_PS,
-        "node_rise": [value * 1e12 for value in rises],
-        "node_fall": [value * 1e12 for value in falls],
-        "start_rise_shift": zero,
-        "start_fall_shift": zero,
-        "stop_rise_shift": zero,
-        "stop_fall_shift": zero,
-    }
-
-
 # ---------------------------------------------------------------- main
 def main():
     env = environment()
@@ -265,12 +209,15 @@ def main():
     waves, plan = counter_run(env)
     vdd = env["vdd"]
 
-    parameters = ccro_sampler_parameters(waves, vdd, ENABLE + LOCK)
-    period = parameters["period"] * 1e-12
+    # The CCRO, bank and strobe parameters come from the model bench's block
+    # runs; the counter path's own run gives tau_c at every code.
+    parameters, _ = model_blocks.block_parameters(env, committed)
+    period = timing.period_of(waves, "n_r0_s0", vdd, ENABLE + LOCK)
     lsb = period / search.STEPS
-    tau_lsb = parameters["tau"] * 1e-12 / lsb
+    tau_lsb = parameters["tau"] / parameters["period"] * search.STEPS
     print(f"period_ps = {period * 1e12:.3f}")
     print(f"lsb_ps = {lsb * 1e12:.4f}")
+    print(f"model_period_ps = {parameters['period']:.3f}")
     print(f"tau_lsb = {tau_lsb:.3f}")
     print(f"strobe_latency_ps = {parameters['start_latency']:.2f}")
 

@@ -67,6 +67,7 @@ def parameter_text():
         f"start_latency    {LATENCY_PS}",
         f"stop_latency     {LATENCY_PS}",
         f"word_delay       {WORD_DELAY_PS}",
+        "count_shift      0",
         "node_rise        " + " ".join(f"{value:.9f}" for value in rises),
         "node_fall        " + " ".join(f"{value:.9f}" for value in falls),
         f"start_rise_shift {zeros}",

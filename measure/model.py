@@ -13,7 +13,7 @@ NODES = 15
 STEPS = 30
 RANGE = 300
 
-SINGLE = ("period", "ring_zero", "tau_c", "tau", "start_latency", "stop_latency", "word_delay")
+SINGLE = ("period", "ring_zero", "tau_c", "tau", "start_latency", "stop_latency", "word_delay", "count_shift")
 LISTS = ("node_rise", "node_fall", "start_rise_shift", "start_fall_shift", "stop_rise_shift", "stop_fall_shift")
 
 # player clock, as in model_player.sv, in ps
@@ -54,6 +54,7 @@ def ideal_parameters(period, tau_c_lsb=5.0, tau_lsb=12.5, latency=150.0):
     return {
         "period": period, "ring_zero": 1000.0, "tau_c": tau_c_lsb * lsb, "tau": tau_lsb * lsb,
         "start_latency": latency, "stop_latency": latency, "word_delay": tau_lsb * lsb + WORD_ALLOWANCE,
+        "count_shift": 0.0,
         "node_rise": rise, "node_fall": (rise + 15 * lsb) % period,
         "start_rise_shift": zero, "start_fall_shift": zero, "stop_rise_shift": zero, "stop_fall_shift": zero,
     }

@@ -22,9 +22,9 @@ RING_NODES = ccro.NODES
 # tau chains and a half's strobe load times the strobes.
 STEP = 5e-12
 SETTLE = 2.5e-9
-RUN = 7e-9
-START_EDGE = 4.0e-9
-STOP_EDGE = 4.6e-9
+RUN = 6e-9
+START_EDGE = 3.6e-9
+STOP_EDGE = 4.2e-9
 PULSE = 3e-9
 EDGE = 50e-12
 
@@ -47,10 +47,10 @@ AFTER = 0.45
 # have between conversions in the bank.
 SKEW_RANGE = (-200e-12, 100e-12)
 SKEW_STEPS = 10
-LATCH_CLOCK = 2e-9
-LATCH_EDGE = 1.3e-9
-LATCH_HIGH = 0.6e-9
-LATCH_READ = 0.55e-9
+LATCH_CLOCK = 1.6e-9
+LATCH_EDGE = 1.0e-9
+LATCH_HIGH = 0.5e-9
+LATCH_READ = 0.45e-9
 SOURCE_OHMS = 100
 
 INCLUDES = ["circuits/wire_loads.spice", "circuits/sampler.spice", "circuits/sample_bank.spice"]
@@ -63,6 +63,7 @@ def tag(ring, stage):
 TAGS = [tag(ring, stage) for ring in range(3) for stage in range(5)]
 SENSE = [f"{half}_{kind}_{name}" for half in HALVES for kind in ("own", "partner") for name in TAGS]
 UNITS = [f"{half}_{name}" for half in HALVES for name in TAGS]
+COUNTER_SENSE = [f"{half}_a{bit}_{side}" for half in HALVES for bit in range(5) for side in ("sense_a", "sense_b")]
 STROBES = ["tclk_s", "tclk_sb", "tclk_p", "tclk_pb"]
 
 
@@ -136,6 +137,8 @@ def ring_probes():
     names = [*RING_NODES, "vref", *[f"count{bit}" for bit in range(5)], *STROBES, *SENSE]
     probes = [f"v({name})" for name in RING_NODES + ["vref"] + [f"count{bit}" for bit in range(5)] + STROBES]
     probes += [f"v(xbank.{name})" for name in SENSE]
+    names += COUNTER_SENSE
+    probes += [f"v(xbank.x{name.rsplit('_', 2)[0]}.{name.split('_', 2)[2]})" for name in COUNTER_SENSE]
     return probes, names
 
 
@@ -334,6 +337,26 @@ def comparator_shifts(found, timing):
     return shifts
 
 
+def counter_sense_delay(waves, vdd, period, after):
+    """Mean delay from a count bit crossing mid-rail to the crossing of its
+    A sampler's two sense nets, over both halves and directions, in s."""
+    delays = []
+    for half in HALVES:
+        for bit in range(5):
+            time, value = waves[f"count{bit}"]
+            _, sense_a = waves[f"{half}_a{bit}_sense_a"]
+            _, sense_b = waves[f"{half}_a{bit}_sense_b"]
+            found = crossings(time, sense_a - sense_b, 0.0, 0)
+            for instant in crossings(time, value, vdd / 2, 0):
+                if instant > after:
+                    crossing = near(found, instant, period)
+                    if crossing is not None:
+                        delays.append(crossing - instant)
+    if len(delays) < 10:
+        raise MeasureError("the counter samplers' sense nets cross too rarely after the count bits")
+    return float(np.mean(delays))
+
+
 def ring_timing(edges, after):
     """Period, a rise of n_r0_s0 and every node's mean rise and fall after
     it, folded into one period, in s."""
@@ -366,7 +389,12 @@ def block_parameters(env, code, counter_path=True):
     timing = latch_timing(env, sense_level, slopes)
     shifts = comparator_shifts(found, timing)
 
-    parameters = {"period": period, "ring_zero": zero, "node_rise": rise, "node_fall": fall, **shifts}
+    # A counter sampler's latch is a tap's latch, so it takes the taps' mean timing.
+    latch = np.mean([value for direction in timing.values() for value in direction.values()])
+    count_shift = counter_sense_delay(waves, vdd, period, SETTLE) + latch
+
+    parameters = {"period": period, "ring_zero": zero, "node_rise": rise, "node_fall": fall,
+                  "count_shift": count_shift, **shifts}
     if counter_path:
         zero_rises = crossings(*waves["n_r0_s0"], level, 1)
         changes = counter.bit_changes(waves, vdd, SETTLE)

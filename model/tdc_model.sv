@@ -33,6 +33,7 @@ module tdc_model #(
   real start_latency;   // start edge to its strobe
   real stop_latency;    // stop edge to its strobe
   real word_delay;      // strobe to the word settled, B bits included
+  real count_shift;     // count bit change to its sampler's decision
   real node_rise [Nodes];
   real node_fall [Nodes];
   real start_rise_shift [Nodes];
@@ -67,6 +68,7 @@ module tdc_model #(
       else if (key == "start_latency")    take(file, start_latency, key, 4);
       else if (key == "stop_latency")     take(file, stop_latency,  key, 5);
       else if (key == "word_delay")       take(file, word_delay,    key, 6);
+      else if (key == "count_shift")      take(file, count_shift,   key, 13);
       else if (key == "node_rise")        for (int node = 0; node < Nodes; node++) take(file, node_rise[node],        key, 7);
       else if (key == "node_fall")        for (int node = 0; node < Nodes; node++) take(file, node_fall[node],        key, 8);
       else if (key == "start_rise_shift") for (int node = 0; node < Nodes; node++) take(file, start_rise_shift[node], key, 9);
@@ -76,7 +78,7 @@ module tdc_model #(
       else $fatal(1, "tdc_model: '%s' is no parameter name in %s", key, PARAMETERS);
     end
     $fclose(file);
-    if (seen != (1 << 13) - 1) $fatal(1, "tdc_model: %s lacks parameters (found mask %0h)", PARAMETERS, seen);
+    if (seen != (1 << 14) - 1) $fatal(1, "tdc_model: %s lacks parameters (found mask %0h)", PARAMETERS, seen);
     if (period <= 0.0) $fatal(1, "tdc_model: the period must be positive");
     if (tau <= 0.0 || tau >= period) $fatal(1, "tdc_model: tau must lie within one period");
   endtask
@@ -101,11 +103,12 @@ module tdc_model #(
   endfunction
 
   // ---------------------------------------------------------------- counter
-  // The count advances tau_c after each rise of n_r0_s0. State s of the
-  // Johnson counter has its low s bits set up to 5, then its high 10 - s.
+  // The count advances tau_c after each rise of n_r0_s0, and a counter
+  // sampler sees that change count_shift later. State s of the Johnson
+  // counter has its low s bits set up to 5, then its high 10 - s.
   function automatic logic [4:0] count_bits(input real instant);
     int turns, state;
-    turns = int'($floor((instant - ring_zero - tau_c) / period));
+    turns = int'($floor((instant - ring_zero - tau_c - count_shift) / period));
     state = ((turns % Counts) + Counts) % Counts;
     for (int bit_index = 0; bit_index < 5; bit_index++)
       count_bits[bit_index] = state <= 5 ? bit_index < state : bit_index >= state - 5;

@@ -40,6 +40,7 @@ def ideal_parameters(tau_c_lsb=5.0, tau_lsb=12.5):
         "start_latency": 300.0,
         "stop_latency": 300.0,
         "word_delay": 400.0,
+        "count_shift": 0.0,
         "node_rise": rises,
         "node_fall": [(rise + PERIOD / 2) % PERIOD for rise in rises],
     }

@@ -34,7 +34,7 @@ READ_LAG     = 2
 START_LEAD   = 1000.0    # ps
 SHORTEST     = 500.0     # ps
 
-SCALARS = ["period", "ring_zero", "tau_c", "tau", "start_latency", "stop_latency", "word_delay"]
+SCALARS = ["period", "ring_zero", "tau_c", "tau", "start_latency", "stop_latency", "word_delay", "count_shift"]
 LISTS = ["node_rise", "node_fall", "start_rise_shift", "start_fall_shift", "stop_rise_shift", "stop_fall_shift"]
 
 SOURCES = ["rtl/tdc_logic.sv", "model/tdc_model.sv", "benches/model_player.sv"]
