@@ -15,7 +15,7 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout layout-png test tdc counter counter-corners ccro sampler logic flow trim ccro-mismatch crossings signoff clean
+.PHONY: all setup cosim layout layout-png plots test tdc counter counter-corners ccro sampler logic flow trim noise ccro-mismatch crossings signoff clean
 
 all: cosim
 
@@ -55,6 +55,15 @@ $(LAYOUT): layout/ccro.py circuits/ccro.spice
 # The committed picture of the core; KLayout runs headless.
 layout-png: $(LAYOUT)
 	QT_QPA_PLATFORM=offscreen klayout -zz -rd gds=$(LAYOUT) -rd png=doc/ccro_layout.png -r layout/png.py
+
+# The datasheet's plots, from one model bench run at typical with nominal
+# devices.
+PLOTS_RUN := build/plots
+
+plots: setup layout
+	@$(PYTHON) -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff sim $(SIGNOFF_CONFIG) model --corner typical --samples 0 -j 1 --out $(PLOTS_RUN)
+	$(PYTHON) doc/plots.py $(PLOTS_RUN)/spec/model/typical doc
 
 # ---------------------------------------------------------------- tests
 test: setup cosim
@@ -101,6 +110,10 @@ counter-corners: setup
 signoff: setup cosim layout
 	signoff run $(SIGNOFF_CONFIG)
 	signoff run signoff/ccro.toml
+
+# Timing-noise estimate of a CCRO stage at every corner
+noise: setup layout
+	signoff sim $(SIGNOFF_CONFIG) noise --corner typical,slow_hot,slow_cold,fast_cold -j $(JOBS)
 
 # ---------------------------------------------------------------- outside CI
 # 32 mismatch samples of the CCRO at typical, too long for CI

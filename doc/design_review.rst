@@ -48,9 +48,9 @@ The first review found ten faults, R1 to R10.
      - Breaks the counter
      - Two-stage tap buffer on every node, small tree gates, and a re-driver
        sized for the counter clock, with a cnt_clk edge of at most 0.15 T.
-     - counter bench (``make counter``) at all 8 codes at typical: cnt_clk
-       edge, tau_c and 100 states in order. The other corners are
-       *pending* with the corners.
+     - counter bench (``make counter``) at all 8 codes at typical and at
+       trim code 7 at every corner: cnt_clk edge, tau_c and 100 states in
+       order (README, section 2.4).
    * - R3
      - A 50 ns run could not hold four codes, and a 10 ns repeat at one
        CCRO phase let a worst error over fewer codes pass.
@@ -69,10 +69,10 @@ The first review found ten faults, R1 to R10.
      - Risks the lsb row
      - T at most 360 ps typical on the schematic and 380 ps extracted, at
        most 630 ps extracted at slow_hot.
-     - ccro bench at every corner (lsb row); the extracted run is
-       *pending* with the layout. The schematic period at typical is
-       368 ps in the ccro bench, 8 ps over this budget since the reset
-       nmos grew to 4 um (see the design failures).
+     - ccro bench at every corner on the extracted core (lsb row, met).
+       T is 436 ps at typical and 690 ps at slow_hot, over the plan's
+       budgets, because the shielded node wiring adds about 12 fF a node
+       (README, section 5).
    * - R5
      - valid described the period after the code's, and a missing start
        gave a code of about 150 LSB flagged valid.
@@ -90,11 +90,9 @@ The first review found ten faults, R1 to R10.
      - Risks the intervals row
      - tau = 0.40 T from chains of the CCRO's own inverter; the trim breaks
        ties toward the smaller tau_c.
-     - tdc bench prints tau_c - m and tau - m - tau_c at every corner; the
-       trim tie rule is *pending* with the trim script. In the CI run tau
-       is 0.372 T at typical and 0.367 T at slow_hot, because the CCRO
-       slowed when its reset grew, and tau - m - tau_c is -0.13 LSB at
-       slow_cold; both are left for the corner work.
+     - tdc bench prints tau_c - m and tau - m - tau_c at every corner,
+       as rows of the project's own; tau is 0.417 to 0.419 T. The trim
+       search breaks ties toward the smaller tau_c (trim search tests).
    * - R7
      - About 10 fF on each node needs main inverters of about four units,
        giving up to 4.5 mW in all.
@@ -108,7 +106,8 @@ The first review found ten faults, R1 to R10.
      - Breaks a requirement of the sign-off check
      - The drawn core gets its layout key and a configuration of kind
        analog of its own.
-     - *pending* with the CCRO layout.
+     - ``signoff run signoff/ccro.toml``: DRC, LVS, extraction, the
+       lsb_drawn row, and the planted layout fault caught by LVS.
    * - R9
      - Planted faults that rerun long rows push CI past its target.
      - Risks the CI target
@@ -123,7 +122,9 @@ The first review found ten faults, R1 to R10.
      - Steps of 1 LSB, judged after removing each code's median offset.
      - Trim search tests (steps, ties in both orders, truncated and
        garbled captures, a model sweep with a known pass map) and the trim
-       bench at typical, where codes 5 to 7 pass every step.
+       bench at typical, where codes 3 to 7 pass every step. The code it
+       chooses (5) misses the counter-delay margin rows, so the committed
+       code is 7 and trim_committed is *pending* (README, section 2.7).
 
 3. Findings of the second review
 ================================
@@ -149,7 +150,9 @@ cases were worked on the design as it stands.
      - DNL and INL are computed from code densities at fixed start phases,
        and from the 30-bin CCRO phase histogram of each half, and the worst
        is reported.
-     - *pending* with the model bench.
+     - model bench: 30-bin phase histograms of each half with the other
+       half's strobe held mid-bin (README, section 2.8); a tap moved by
+       0.9 LSB reads 0.9 within 0.05 in the model tests.
    * - S2
      - Sampler threshold and offset move each bin edge (rising edges late,
        falling edges early), which no spacing or DNL figure sees.
@@ -160,8 +163,10 @@ cases were worked on the design as it stands.
      - Single-sampler runs on a CCRO-like edge, nominal devices, give a
        shift of the rising against the falling decision of 0.8 ps at
        typical, 9.7 ps at slow_hot and -9.2 ps at fast_cold (about
-       1.2 LSB), so the case holds at the corners. The mismatch run and the
-       model's use of it are *pending*.
+       1.2 LSB), so the case holds at the corners. The model bench adds
+       each comparator's shift under mismatch, from its latch run, and the
+       dnl row is missed at slow_hot and slow_cold for that reason
+       (*pending*).
    * - S3
      - A mask of only the clk period in which en rose passes codes from a
        CCRO that has run 0.7 ns.
@@ -170,8 +175,8 @@ cases were worked on the design as it stands.
        en rises is masked (en must be high at the register edge and the two
        before it). The bench starts its first conversion at 16 ns and runs
        70 ns.
-     - tdc bench (the first conversion after the mask is valid); the logic
-       bench case with en rising just before a clk edge is *pending*.
+     - tdc bench (the first conversion after the mask is valid); logic
+       bench cases enable_rise_before_edge and enable_rise_after_edge.
 
 4. Findings of the review of the first cut
 ==========================================

@@ -377,26 +377,57 @@ on `make layout`, whose set-up installs the KLayout module where it is
 missing.
 
 34. Clock latency range stopped synthesis
-==================================
+=========================================
 
 The first constraints gave start and stop their whole lag behind clk in one
 command (``set_clock_latency -source -early 0.5 -late 5.0``), and the flow
 stopped in synthesis with STA-0567, because OpenSTA takes one value a
 command. The early and the late latency now have a line each.
-=======
+
 35. Committed trim code differs from the trim search
 ====================================================
 
-The trim bench at typical printed best_code = 6 against the committed code
-7, so its trim_committed row read 0. On the model the counter is coherent
-for τc between 0 and τ (12.27 LSB): below 0, sample A sees the next count
-late in the period, and code 4 (τc = −0.91 LSB) failed 58 of its 900 steps
-by 30 LSB. Codes 5 to 7 passed every step, and the run of passing codes
-ends at the last code, so its centre is code 6. Code 7 had been chosen from
-the whole-converter runs instead, which hold τc to the margin m = 2 LSB at
-every corner and at the fast, hot, low-supply crossing, where code 6 gave
-τc − m = −0.27 LSB (entry 32). The search judges typical parameters alone
-and allows no margin, so the two rules part by one code. Not mended yet:
-the committed code stays 7 and the row stands in the pending list until one
-rule is settled and the margin rows hold with the chosen code at every
-corner.
+The first trim bench, with equal taps standing in for the block runs,
+printed best_code = 6 against the committed code 7. With the model's own
+block runs (comparator shifts, and the 2.1 LSB by which a counter sampler
+decides after its count bit changes) the search passes codes 3 to 7 at
+typical and chooses code 5, τc = 1.12 LSB. The model's counter is then
+coherent for τc from about −4 to 8 LSB after the rise of n_r0_s0, a window
+2 LSB lower than the one that the counter-delay margin rows assume (τc
+from m to τ − m about the node's own edge, m = 2 LSB), and code 5 would
+leave τc − m at −0.9 LSB. Moving the eight codes 4 LSB up on the ring
+(tried in counter_mux, not kept) only moved the choice to the code with
+the same τc. Not mended: the committed code stays 7, which holds both
+margin rows at every corner, and trim_committed stands in the pending list
+until a whole-converter run at the search's code settles which window the
+transistors follow.
+
+36. Latch offset run undecided at slow_cold
+===========================================
+
+The model's first comparator run held each latch's inputs at the sense
+nets' crossing level and looked for its input offset by successive
+approximation. At slow_cold every latch stayed low or undecided for ±150 mV
+(four samples), because at 0.60 V of common mode and 1.08 V the input pair
+barely conducts, and a static offset says nothing about how a latch decides
+on moving inputs. The run now swaps each latch's inputs with the ring
+run's slopes and crossing level and searches for the crossing time that
+the latch still resolves against its clk edge. Its clk stays low for most
+of each period, because at slow_cold the drains of a latch that decided
+slowly need over 1 ns to recharge, and with 0.6 ns every latch stuck after
+its first slow decision.
+
+37. One-node load slips barely move the DNL
+===========================================
+
+Planted slips on one CCRO node were tried on copies at typical and
+fast_cold, nominal devices: a partner half gate on the wrong node (DNL
+0.061 to 0.121 LSB at typical, the comparator moved 0.07 LSB), the early
+partner on a node 2 LSB early (0.136), an extra half gate on a tap's own
+net (0.104 at typical, 0.152 at fast_cold) and a 12 um inverter left on a
+node (0.144 and 0.233). The coupled rings spread one node's extra load over
+the period, and each comparator decides close to its own node's edge,
+whatever its partner net does. None of these makes the dnl row fail where
+it passes, and it already fails at the slow corners without a fault. The
+extra half gate stays planted, as the slip that a designer is most likely
+to make, and its result is listed.

@@ -68,10 +68,10 @@ def nodes(run, output):
     figure, axis = plt.subplots(figsize=SIZE)
     for stage in range(5):
         time, value = waves[f"n_r0_s{stage}"]
-        inside = time < 4e-9
+        inside = time < 2e-9
         axis.plot(time[inside] * 1e9, value[inside], linewidth=1, label=f"n_r0_s{stage}")
     time, level = waves["vref"]
-    axis.plot(time[time < 4e-9] * 1e9, level[time < 4e-9], "k--", linewidth=0.8, label="decision level")
+    axis.plot(time[time < 2e-9] * 1e9, level[time < 2e-9], "k--", linewidth=0.8, label="decision level")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
     axis.legend(fontsize=7, ncol=3)

@@ -18,12 +18,15 @@ extraction (capacitance only). The other blocks are schematics with
 estimated wire loads, and the wiring from the core's edge to the bank is an
 estimate until the bank is drawn (`circuits/wire_loads.spice`). The whole
 converter, as transistors with its logic in the loop, converts the four
-intervals at the four corners of the sign-off. The sampler's rising and
-falling decisions do not match under mismatch, and the model, the trim
-search and the datasheet are not built yet (section 5). The logic passes
-its own bench and reset test around the real-number model (section 2.5),
-and the stock OpenROAD flow hardens it clean and with positive slack at
-both corners (section 2.6).
+intervals at the four corners of the sign-off, and a real-number model
+fed by block runs at each corner agrees with it within 1 LSB (section
+2.8). The logic passes its own bench and reset test around the model
+(section 2.5), and the stock OpenROAD flow hardens it clean and with
+positive slack at both corners (section 2.6). The datasheet is
+`doc/datasheet.rst`. The tap comparators' rising and falling decisions do
+not match under mismatch, which misses the sampler_shift row at every
+corner and the DNL row at the slow corners, and the trim search chooses a
+code that the counter-delay margins do not allow (section 5).
 
 ## 1. Block diagram
 
@@ -287,38 +290,90 @@ interval in LSB, and a code passes when every step does. The search keeps
 the centre of the widest run of passing codes and breaks a tie toward the
 smaller τc.
 
-The CCRO and sampler parameters of the model are a stand-in until the
-model's block runs exist. The period, ring zero and node crossings (at
-vdd/2) come from the trim run's own CCRO, τ and the strobe latency from its
-start half, every comparator shift is zero and the word delay is 400 ps.
+The CCRO and sampler parameters come from the model bench's block runs
+(section 2.8) at typical, and τc at each code from the trim run itself.
 
-`signoff sim signoff/ridtdc.toml trim --corner typical -j 1` took 3.5
-minutes on one core and gave T = 436.19 ps (LSB 14.54 ps) and τ =
-12.27 LSB (0.409 T), 0.24 LSB below the whole-converter run of section
-2.1. The table below gives τc at each code, folded into one period about
-the middle of the window from 0 to τ in which the model's counter is
-coherent, with the steps that fail out of 900.
+`signoff sim signoff/ridtdc.toml trim --corner typical` took 7 minutes on
+one core and gave τ = 11.94 LSB in the model's ring run. The table below
+gives τc at each code from the trim run (T = 436.19 ps), folded into one
+period, and whether every one of its 900 steps passed.
 
-| Code | τc median | τc range | Failing steps | Result |
+| Code | τc | Result |
+|---|---|---|
+| 0 | −8.94 LSB | fails |
+| 1 | −6.88 LSB | fails |
+| 2 | −4.91 LSB | fails |
+| 3 | −2.90 LSB | passes |
+| 4 | −0.91 LSB | passes |
+| 5 | 1.12 LSB | passes |
+| 6 | 3.06 LSB | passes |
+| 7 | 5.06 LSB | passes |
+
+Every failing step is off by 30 LSB, a coherence failure. Codes 3 to 7
+pass and the search chooses code 5. A counter sampler decides 2.1 LSB
+after its count bit changes, later than a tap comparator after its node,
+so the model's window of coherent τc lies about 2 LSB lower than the one
+that the counter-delay margin rows assume, and code 5 would leave τc − m
+at −0.9 LSB at typical. The committed code stays 7, which holds both
+margin rows at every corner, so the trim_committed row fails and stands in
+`signoff/pending` ("ridtdc design failures", entry 35). `make trim` writes
+the search's code into `trim/typical.txt`.
+
+### 2.8 Model
+
+`model/tdc_model.sv` is a real-number model of the CCRO, the bank and the
+counter that feeds `rtl/tdc_logic.sv` the words that the bank would
+capture. Each of the 30 decision instants of a half is a node's rise or
+fall at the comparators' decision level plus that comparator's shift for
+the direction. The count advances τc after each rise of n_r0_s0 and a
+counter sampler sees it 2 to 3.5 LSB later (count_shift), sample A at the
+strobe and sample B τ after it.
+
+The model bench (`benches/model.py`) makes its parameters at the run's
+corner and sample from two block runs. The first runs the drawn CCRO for
+6 ns with both bank halves open and their clocks low, the counter path at
+the committed code and a spare strobe path. It gives T, the node edges,
+each comparator's sense-net crossings, τc, τ and the strobe latencies. The
+second runs 30 latches on swapping sense nets with the ring's slopes, and
+finds by successive approximation where each decides against its clk edge
+in each direction. The model then converts 65,536 random intervals across
+0.5 to 1.5 ns (seed 1) with the start strobe held in the middle of a bin,
+and again with the stop strobe held. DNL and INL come from the 30-bin
+phase histogram of the half that moves, over whole periods of codes.
+
+`signoff sim signoff/ridtdc.toml model --corner X --samples 4` gave the
+worst of the four mismatch samples below.
+
+| Corner | DNL | INL | Latch rise-minus-fall, rms | count_shift |
 |---|---|---|---|---|
-| 0 | 21.06 LSB | 20.95 to 21.23 LSB | 450 | fails |
-| 1 | −6.88 LSB | −7.02 to −6.77 LSB | 418 | fails |
-| 2 | −4.91 LSB | −4.99 to −4.74 LSB | 322 | fails |
-| 3 | −2.90 LSB | −3.04 to −2.79 LSB | 162 | fails |
-| 4 | −0.91 LSB | −1.00 to −0.75 LSB | 58 | fails |
-| 5 | 1.12 LSB | 1.01 to 1.26 LSB | 0 | passes |
-| 6 | 3.06 LSB | 2.95 to 3.20 LSB | 0 | passes |
-| 7 | 5.06 LSB | 4.97 to 5.22 LSB | 0 | passes |
+| typical | 0.097 to 0.287 LSB | 0.184 to 0.261 LSB | 1.9 to 2.3 ps | 2.10 to 2.18 LSB |
+| slow_hot | 0.434 to 0.746 LSB | 0.345 to 0.493 LSB | 2.8 to 3.6 ps | 3.45 to 3.58 LSB |
+| slow_cold | 0.582 to 1.113 LSB | 0.629 to 1.341 LSB | 7.8 to 10.6 ps | 3.22 to 3.50 LSB |
+| fast_cold | 0.083 to 0.193 LSB | 0.096 to 0.180 LSB | 1.5 to 2.0 ps | 0.59 to 0.61 LSB |
 
-Every failing step is off by 30 LSB, a coherence failure. Codes 5 to 7
-pass and the search chooses code 6. The run of passing codes ends at the
-last code, not at the window's upper edge, which lies about 7 LSB above
-code 7's τc. The committed code is 7, which keeps both counter-delay
-margin rows above 1.7 LSB at every corner and at the crossing of section
-6, so the
-trim_committed row fails and stands in `signoff/pending` ("ridtdc design
-failures", entry 34). `make trim` writes the search's code into
-`trim/typical.txt`.
+The dnl row is met at typical and fast_cold and missed at the slow
+corners, where each tap comparator's latch decides a rising and a falling
+node up to 10 ps rms apart under mismatch. That is the fault of the
+sampler_shift row (section 2.3), and both rows stand in `signoff/pending`.
+MODEL_TIME_TEXT
+
+The tdc bench runs the model on its own four conversions, with the node
+edges, T, τc, τ and the strobe latencies read from the whole run's
+waveforms and each comparator's shifts from the model's two block runs at
+the same corner. `signoff sim signoff/ridtdc.toml tdc --corner X` gave
+the codes below; the model_agreement row (at most 1 LSB) is met at every
+corner, at its limit.
+
+| Corner | Transistor codes | Model codes | Largest difference |
+|---|---|---|---|
+| typical | 34, 57, 80, 103 | 35, 57, 80, 103 | 1 LSB |
+| slow_hot | 22, 36, 50, 65 | 22, 36, 51, 65 | 1 LSB |
+| slow_cold | 22, 38, 53, 69 | 23, 38, 53, 68 | 1 LSB |
+| fast_cold | 52, 86, 120, 156 | 52, 86, 120, 155 | 1 LSB |
+
+Each difference falls on a conversion whose start or stop lies within a
+few tenths of an LSB of a decision instant, by design for the start and
+stop at the A/B switch-over.
 
 ## 3. Use
 
@@ -361,7 +416,10 @@ simulations shared the machine's eight cores, one core each.
 | tdc (whole circuit, 70 ns) | 20 min | 13.4 min | 11.1 min | 11.3 min | 14.7 min |
 | counter (104 periods, one trim code) | not budgeted | about 3 min | about 3 min | about 3 min | about 3 min |
 | logic (Icarus, no corner) | 2 min | 1.7 s | | | |
-| trim (eight codes in one run, then 7,200 model conversions) | not budgeted | 3.5 min | not run | not run | not run |
+| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 7 min | | | |
+| model (block runs, 131,072 model conversions) | 3 min | MODEL_TIMES |
+| noise (.noise of one stage) | not budgeted | 5 s | 5 s | 5 s | 5 s |
+| flow (stock OpenROAD flow, two cores) | 10 min | 5.3 min | | | |
 
 The 36 ccro runs (4 corners, nominal and 8 mismatch samples) took 5.6
 minutes on four cores and 21.5 CPU minutes; the four counter runs 3.7
@@ -377,12 +435,14 @@ on two cores against its budget of 10.
 
 ## 5. Open items
 
-Every row not met and every part not built yet stands in `signoff/pending`
-with its reason. The sampler_shift row is missed at every corner (section
-2.3). The real-number model (and with it the model agreement and DNL rows
-and the model's use of each sampler's shifts), the trim search, the
-planted tap-load fault and the datasheet are not built. The crossings of the specification's
-ranges were run in part (section 6).
+Every row not met stands in `signoff/pending` with its reason and its best
+figure. The sampler_shift row is missed at every corner (section 2.3), and
+with it the dnl row at slow_hot and slow_cold (section 2.8). The
+trim_committed row is missed because the trim search and the
+counter-delay margin rows place the counter's window 2 LSB apart (section
+2.7). The planted extra-gate fault does not fail the dnl row where it
+passes ("ridtdc design failures", entry 37). The crossings of the
+specification's ranges were run in part (section 6).
 
 Some budgets of the plan are missed although their rows are met:
 
@@ -398,12 +458,10 @@ Some budgets of the plan are missed although their rows are met:
   1.5 fF.
 - A sampler bench run takes 64 to 102 s on average at a corner, up to
   146 s, against 60 s.
+MODEL_BUDGET_TEXT
 
 With trim code 7 the smallest counter-delay margin over the four corners
-is τ − m − τc = 2.28 LSB at slow_cold. The trim search on the model
-chooses code 6 (section 2.5), which left τc − m at 0.54 LSB at typical,
-0.59 LSB at fast_cold and −0.27 LSB at the fast, hot, low-supply crossing
-(sections 2.1 and 6). At slow_cold a strobe within a fraction of a ps of
+is τ − m − τc = 2.28 LSB at slow_cold. At slow_cold a strobe within a fraction of a ps of
 a tap's decision instant leaves that latch undecided for more than 1 ns,
 and q keeps its previous level ("ridtdc design failures", entry 30). The
 findings of the design review and the run that covers each are kept in
@@ -412,9 +470,12 @@ findings of the design review and the run that covers each are kept in
 
 ## 6. This release
 
-This release draws the CCRO core, replaces the single-ended tap sampler by
-a differential tap comparator, rebuilds the counter path and moves the
-typical trim code to 7.
+This release adds the real-number model with its bench and its agreement
+with the transistors, the trim search on the model, the logic's bench,
+reset test and OpenROAD flow, the timing-noise estimate, two planted
+faults and the datasheet (`doc/datasheet.rst`). The previous release drew
+the CCRO core, replaced the single-ended tap sampler by a differential tap
+comparator, rebuilt the counter path and moved the typical trim code to 7.
 
 The crossings of the specification's ranges were run once, outside CI
 (`benches/crossings.toml`, `make crossings`):
