@@ -114,7 +114,7 @@ A strobe   327 ps   497 ps   497 ps    232 ps
 B strobe   509 ps   785 ps   772 ps    354 ps
 ========== ======== ======== ========= =========
 
-Timing noise is an estimate from ``.noise``, because ngspice has no
+Timing noise is an estimate from ``.noise`` (``make noise``), because ngspice has no
 periodic noise analysis and its devices are silent in a transient. The
 noise bench holds one CCRO stage at its trip point, loaded with its node's
 real loads and the extracted wiring capacitance of n_r0_s0 (11.8 fF), and

@@ -431,3 +431,13 @@ whatever its partner net does. None of these makes the dnl row fail where
 it passes, and it already fails at the slow corners without a fault. The
 extra half gate stays planted, as the slip that a designer is most likely
 to make, and its result is listed.
+
+38. CI past its budget with the model bench
+===========================================
+
+The clean-clone ``.ci/run`` took 52.3 minutes against 35. The 16 model
+runs of the dnl row take 3.1 to 3.6 minutes each, and the planted
+extra-gate fault reruns all of them, two at a time, for 23.6 minutes.
+Not mended in this release: the model's two block runs (6 ns of the ring
+with the open bank, 24 latch periods) would have to fall under a minute,
+or the tap-load fault move to a shorter row.

@@ -70,15 +70,16 @@ is its extraction and the other blocks are schematics. Corners are typical
 ### 2.1 Whole converter
 
 `signoff sim signoff/ridtdc.toml tdc --corner X -j 1`, one run a corner,
-trim code 7. The four intervals are 0.5, 0.833, 1.167 and 1.5 ns. τc and τ
+trim code 7, repeated in the clean-clone CI run of section 4 with the same
+codes. The power includes the comparators' reference added for the model. The four intervals are 0.5, 0.833, 1.167 and 1.5 ns. τc and τ
 are read from the same run, m = 2 LSB.
 
 | Corner | Codes | Worst error | LSB | τc | τ | τc − m, τ − m − τc | Power |
 |---|---|---|---|---|---|---|---|
-| typical | 34, 57, 80, 103 | 0.407 LSB | 14.53 ps | 4.56 to 4.87 LSB | 12.51 LSB (0.417 T) | 2.56, 5.63 LSB | 3.19 mW |
-| slow_hot | 22, 36, 50, 65 | 0.743 LSB | 22.99 ps | 4.93 to 5.21 LSB | 12.52 LSB (0.417 T) | 2.93, 5.31 LSB | 1.73 mW |
-| slow_cold | 22, 38, 53, 69 | 0.891 LSB | 21.84 ps | 6.93 to 8.26 LSB | 12.54 LSB (0.418 T) | 4.93, 2.28 LSB | 1.78 mW |
-| fast_cold | 52, 86, 120, 156 | 0.791 LSB | 9.66 ps | 4.62 to 4.92 LSB | 12.58 LSB (0.419 T) | 2.62, 5.67 LSB | 5.69 mW |
+| typical | 34, 57, 80, 103 | 0.407 LSB | 14.53 ps | 4.56 to 4.87 LSB | 12.51 LSB (0.417 T) | 2.56, 5.63 LSB | 3.22 mW |
+| slow_hot | 22, 36, 50, 65 | 0.743 LSB | 22.99 ps | 4.93 to 5.21 LSB | 12.52 LSB (0.417 T) | 2.93, 5.31 LSB | 1.74 mW |
+| slow_cold | 22, 38, 53, 69 | 0.891 LSB | 21.84 ps | 6.93 to 8.26 LSB | 12.54 LSB (0.418 T) | 4.93, 2.28 LSB | 1.79 mW |
+| fast_cold | 52, 86, 120, 156 | 0.791 LSB | 9.66 ps | 4.62 to 4.92 LSB | 12.58 LSB (0.419 T) | 2.62, 5.67 LSB | 5.76 mW |
 
 Every corner gives four valid codes, and one start and one stop fall
 within 0.1 LSB of the A/B switch-over. The window is 182 ps at typical,
@@ -355,7 +356,8 @@ The dnl row is met at typical and fast_cold and missed at the slow
 corners, where each tap comparator's latch decides a rising and a falling
 node up to 10 ps rms apart under mismatch. That is the fault of the
 sampler_shift row (section 2.3), and both rows stand in `signoff/pending`.
-MODEL_TIME_TEXT
+In the clean-clone CI run a model run took 3.1 to 3.6 minutes, against a
+budget of 3 minutes.
 
 The tdc bench runs the model on its own four conversions, with the node
 edges, T, τc, τ and the strobe latencies read from the whole run's
@@ -413,25 +415,30 @@ simulations shared the machine's eight cores, one core each.
 |---|---|---|---|---|---|
 | ccro (20 ns deck with its loads) | 90 s | about 36 s | about 36 s | about 36 s | about 36 s |
 | sampler (ring and strobe decks, mean of 8 samples) | 60 s | 72 s | 102 s | 102 s | 64 s |
-| tdc (whole circuit, 70 ns) | 20 min | 13.4 min | 11.1 min | 11.3 min | 14.7 min |
+| tdc (whole circuit, 70 ns, then the model) | 20 min | 15.9 min | 13.8 min | 14.4 min | 17.0 min |
 | counter (104 periods, one trim code) | not budgeted | about 3 min | about 3 min | about 3 min | about 3 min |
 | logic (Icarus, no corner) | 2 min | 1.7 s | | | |
-| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 7 min | | | |
-| model (block runs, 131,072 model conversions) | 3 min | MODEL_TIMES |
+| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 6.0 min | | | |
+| model (block runs, 131,072 model conversions) | 3 min | 3.1 to 3.3 min | 3.3 to 3.4 min | 3.1 to 3.3 min | 3.3 to 3.6 min |
 | noise (.noise of one stage) | not budgeted | 5 s | 5 s | 5 s | 5 s |
 | flow (stock OpenROAD flow, two cores) | 10 min | 5.3 min | | | |
 
-The 36 ccro runs (4 corners, nominal and 8 mismatch samples) took 5.6
-minutes on four cores and 21.5 CPU minutes; the four counter runs 3.7
-minutes and 11.8 CPU minutes. A sampler run takes 45 to 146 s, and its
-search needs 11 to 27 strobes, varying with the sample. The whole
-`.ci/run` on a clean clone beside the project (commit 6dabecd, this
-release's circuits and benches), with an empty HOME, took 18.1 minutes of
-wall-clock time and 129 CPU minutes on the machine's eight cores, against
-35 minutes, with every corner, sample and check; its sign-off figures
-equal those of section 2. The same run of the first cut took 62 minutes.
-The logic flow (section 2.6), which has no corner, takes about 5 minutes
-on two cores against its budget of 10.
+The tdc, model and trim times are those of the clean-clone CI run below,
+with eight simulations sharing the cores; the others come from the
+`signoff sim` runs of section 2. The 36 ccro runs (4 corners, nominal and
+8 mismatch samples) took 5.6 minutes on four cores and 21.5 CPU minutes,
+and a sampler run takes 45 to 146 s, its search needing 11 to 27 strobes.
+
+The whole `.ci/run` on a clean clone beside the project (commit f6ac1fd),
+with an empty HOME, exited 0 after 52.3 minutes of wall-clock time and
+237 CPU minutes, against 35 minutes. The ridtdc rows took 27.7 minutes
+and its planted faults 23.6 minutes, because the extra-gate fault reruns
+the dnl row's 16 model runs and they ran two at a time; the ccro
+configuration took the rest. Every corner, sample and check ran, and the
+figures equal those of section 2. The previous release's clean-clone run
+took 18.1 minutes. The 35-minute budget is missed; a model run of under a
+minute, or a tap-load fault on a shorter row, would bring it back, and
+neither is done in this release.
 
 ## 5. Open items
 
@@ -458,7 +465,8 @@ Some budgets of the plan are missed although their rows are met:
   1.5 fF.
 - A sampler bench run takes 64 to 102 s on average at a corner, up to
   146 s, against 60 s.
-MODEL_BUDGET_TEXT
+- A model bench run takes 3.1 to 3.6 minutes against 3 minutes, and the
+  whole clean-clone CI run 52.3 minutes against 35 (section 4).
 
 With trim code 7 the smallest counter-delay margin over the four corners
 is τ − m − τc = 2.28 LSB at slow_cold. At slow_cold a strobe within a fraction of a ps of
