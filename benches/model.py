@@ -13,6 +13,7 @@ sys.path.insert(0, ROOT)
 
 from measure import model, model_blocks, tdc  # noqa: E402
 from measure.edges import MeasureError       # noqa: E402
+from tdc import environment                  # noqa: E402
 
 CONVERSIONS = 65536
 SEED = 1
@@ -21,19 +22,6 @@ SPAN = (500.0, 1500.0)
 # The held half's strobe sits in the middle of the bin at this phase, well
 # inside the lower half of the period, so its word is the same every time.
 HELD_PHASE_LSB = 7.5
-
-
-def environment():
-    try:
-        return {
-            "folder": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "root": ROOT,
-        }
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"the signoff environment lacks {error}") from None
 
 
 # ---------------------------------------------------------------- code density

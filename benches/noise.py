@@ -15,6 +15,7 @@ sys.path.insert(0, ROOT)
 
 from measure.edges import MeasureError, crossings, read_wrdata  # noqa: E402
 from measure.pipe import FAILURE                               # noqa: E402
+from tdc import environment                                    # noqa: E402
 
 INCLUDES = ["circuits/ccro.spice", "circuits/sampler.spice", "circuits/counter_mux.spice",
             "circuits/wire_loads.spice", "benches/ccro_loads.spice"]
@@ -22,18 +23,6 @@ NODE = "n_r0_s0"
 EDGES_PER_PERIOD = 10
 INTERVAL = 1.5e-9
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def environment():
-    try:
-        return {
-            "folder": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"the signoff environment lacks {error}") from None
 
 
 # ---------------------------------------------------------------- node wiring

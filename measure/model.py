@@ -31,6 +31,9 @@ SOURCES = ["rtl/tdc_logic.sv", "model/tdc_model.sv", "benches/model_player.sv"]
 # ---------------------------------------------------------------- parameter file
 def write_parameters(path, parameters, title):
     """Write a parameter file that tdc_model.sv reads, times in ps."""
+    missing = [name for name in SINGLE + LISTS if name not in parameters]
+    if missing:
+        raise MeasureError(f"model parameters lack {', '.join(missing)}")
     lines = [f"# {title}"]
     for name in SINGLE:
         value = float(parameters[name])
@@ -130,8 +133,11 @@ def build_player(folder, root):
     command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "-j", "1", "--Mdir", objects, "--top-module", "model_player",
                *[os.path.join(root, source) for source in SOURCES], "-o", "player"]
+    # A make above this run must not hand its jobserver to Verilator's make.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS")}
+    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "verilator.log"), "w") as log:
-        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     program = os.path.join(objects, "player")
     if result.returncode != 0 or not os.path.exists(program):
         raise MeasureError(f"Verilator did not build the model player; see {folder}/verilator.log")
@@ -141,12 +147,15 @@ def build_player(folder, root):
 def play(program, folder):
     """Run the player in a folder that holds model.params and stimulus.txt;
     returns the path of the codes it logs."""
+    capture = os.path.join(folder, "codes.txt")
+    if os.path.exists(capture):
+        os.remove(capture)
     log_path = os.path.join(folder, "player.log")
     with open(log_path, "w") as log:
         result = subprocess.run([program], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasureError(f"the model player failed; see {log_path}")
-    return os.path.join(folder, "codes.txt")
+    return capture
 
 
 def read_codes(path, periods):

@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import ccro, counter, tdc
 from measure.edges import MeasureError, crossings, read_wrdata
-from measure.model import NODES, STEPS, WORD_ALLOWANCE
+from measure.model import STEPS, WORD_ALLOWANCE
 from measure.pipe import FAILURE, Simulator
 
 HALVES = ("start", "stop")

@@ -6,11 +6,11 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
+from measure import model
 from measure.edges import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,13 +34,7 @@ READ_LAG     = 2
 START_LEAD   = 1000.0    # ps
 SHORTEST     = 500.0     # ps
 
-SCALARS = ["period", "ring_zero", "tau_c", "tau", "start_latency", "stop_latency", "word_delay", "count_shift"]
-LISTS = ["node_rise", "node_fall", "start_rise_shift", "start_fall_shift", "stop_rise_shift", "stop_fall_shift"]
-
-SOURCES = ["rtl/tdc_logic.sv", "model/tdc_model.sv", "benches/model_player.sv"]
-PARAMETER_FILE = "model.params"
-STIMULUS_FILE = "stimulus.txt"
-CAPTURE_FILE = "codes.txt"
+LISTS = model.LISTS
 
 TYPICAL = os.path.join(ROOT, "trim", "typical.txt")
 COMMAND = "make trim"
@@ -48,22 +42,6 @@ BEST_CODE = re.compile(r"^\s*best_code\s*=\s*(\S+)\s*$")
 
 
 # ---------------------------------------------------------------- parameters
-def parameter_text(parameters):
-    """The model's parameter file, times in ps."""
-    missing = [key for key in SCALARS + LISTS if key not in parameters]
-    if missing:
-        raise MeasureError(f"model parameters lack {', '.join(missing)}")
-    lines = ["# model parameters, times in ps"]
-    for key in SCALARS:
-        lines.append(f"{key:<17} {float(parameters[key]):.4f}")
-    for key in LISTS:
-        values = [float(value) for value in parameters[key]]
-        if len(values) != NODES:
-            raise MeasureError(f"{key} holds {len(values)} values, not {NODES}")
-        lines.append(f"{key:<17} " + " ".join(f"{value:.4f}" for value in values))
-    return "\n".join(lines) + "\n"
-
-
 def with_tau_c(parameters, tau_c_lsb):
     """The same parameters with the counter delay of one trim code."""
     changed = dict(parameters)
@@ -72,17 +50,9 @@ def with_tau_c(parameters, tau_c_lsb):
 
 
 # ---------------------------------------------------------------- sweep
-def decision_instants(parameters):
-    """The start half's 30 decision instants, in ps after ring zero, sorted."""
-    period = parameters["period"]
-    rises = np.add(parameters["node_rise"], parameters["start_rise_shift"])
-    falls = np.add(parameters["node_fall"], parameters["start_fall_shift"])
-    return np.sort(np.concatenate([rises, falls]) % period)
-
-
 def start_phases(parameters):
     """Strobe phases mid-way between consecutive decision instants, in ps."""
-    instants = decision_instants(parameters)
+    instants = model.decision_instants(parameters, "start")
     following = np.append(instants[1:], instants[0] + parameters["period"])
     return (instants + following) / 2 % parameters["period"]
 
@@ -193,40 +163,13 @@ def best_code(passes, tau_c):
 
 
 # ---------------------------------------------------------------- model runs
-def build_player(folder):
-    """Build the model player once in folder; returns the binary's path."""
-    os.makedirs(folder, exist_ok=True)
-    objects = os.path.join(folder, "player_obj")
-    command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1", "--Mdir", objects,
-               f'-GPARAMETERS="{PARAMETER_FILE}"', f'-GSTIMULUS="{STIMULUS_FILE}"', f'-GCODES="{CAPTURE_FILE}"',
-               "--top-module", "model_player", *[os.path.join(ROOT, name) for name in SOURCES], "-o", "player"]
-    log = os.path.join(folder, "player_build.log")
-    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS")}
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
-    binary = os.path.join(objects, "player")
-    if result.returncode or not os.path.exists(binary):
-        raise MeasureError(f"the model player did not build; see {log}")
-    return binary
-
-
 def play(binary, folder, parameters, conversions):
     """Run the sweep through the model in folder; returns the capture's path."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, PARAMETER_FILE), "w") as handle:
-        handle.write(parameter_text(parameters))
-    with open(os.path.join(folder, STIMULUS_FILE), "w") as handle:
+    model.write_parameters(os.path.join(folder, "model.params"), parameters, "model parameters, times in ps")
+    with open(os.path.join(folder, "stimulus.txt"), "w") as handle:
         handle.write(stimulus_text(conversions))
-    capture = os.path.join(folder, CAPTURE_FILE)
-    if os.path.exists(capture):
-        os.remove(capture)
-    log = os.path.join(folder, "player.log")
-    with open(log, "w") as handle:
-        result = subprocess.run([binary], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode:
-        raise MeasureError(f"the model player failed; see {log}")
-    return capture
+    return model.play(binary, folder)
 
 
 def search(parameters, tau_c, folder):
@@ -236,7 +179,7 @@ def search(parameters, tau_c, folder):
     the number of failing steps."""
     if len(tau_c) != CODES:
         raise MeasureError(f"{len(tau_c)} counter delays for {CODES} trim codes")
-    binary = build_player(folder)
+    binary = model.build_player(folder, ROOT)
     conversions = sweep(parameters)
     passes, worst, failing = [], [], []
     for code, delay in enumerate(tau_c):
