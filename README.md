@@ -436,7 +436,11 @@ and its planted faults 23.6 minutes, because the extra-gate fault reruns
 the dnl row's 16 model runs and they ran two at a time; the ccro
 configuration took the rest. Every corner, sample and check ran, and the
 figures equal those of section 2. The previous release's clean-clone run
-took 18.1 minutes. The 35-minute budget is missed; a model run of under a
+took 18.1 minutes. Commit 8baa55b, after that run, moves the trim
+search onto the model module's player and file writer and removes two
+copies of a bench's set-up; it was checked by the unit tests and one
+trim, model and noise run at typical, each with the same figures, and the
+whole `.ci/run` was not repeated on it. The 35-minute budget is missed; a model run of under a
 minute, or a tap-load fault on a shorter row, would bring it back, and
 neither is done in this release.
 
