@@ -15,7 +15,7 @@ COSIM    := build/cosim/tdc_cosim.so
 
 LAYOUT   := build/layout/ccro.gds
 
-.PHONY: all setup cosim layout layout-png plots test tdc counter counter-corners ccro sampler logic flow trim noise ccro-mismatch crossings signoff clean
+.PHONY: all setup cosim layout layout-png plots test tdc counter counter-corners ccro sampler logic flow trim noise ccro-mismatch tdc-mismatch crossings signoff clean
 
 all: cosim
 
@@ -119,6 +119,13 @@ noise: setup layout
 # 32 mismatch samples of the CCRO at typical, too long for CI
 ccro-mismatch: setup layout
 	signoff sim $(SIGNOFF_CONFIG) ccro --corner typical --samples 32 -j $(JOBS)
+
+# The whole converter at slow_cold over four fixed-seed mismatch samples,
+# with its nominal run, about an hour of CPU
+MISMATCH := benches/mismatch.toml
+
+tdc-mismatch: setup cosim layout
+	signoff sim $(MISMATCH) tdc --corner slow_cold --samples 4 -j $(JOBS) --out build/mismatch
 
 # Each block's shortest bench where the specification's ranges cross: fast
 # devices at 1.08 V and 125 C, and the drawn core at the opposite parasitic
