@@ -50,14 +50,29 @@ SETTLE_STEP = 50e-12
 SETTLE_STEPS = 20
 MOST_EVENTS = 32
 
-# Both searches start this many LSB after the crossing of d, and then
-# APERTURE_LSB after the crossing of the sense nets that the strobe showed.
-# Once one direction has a bracket, the other starts at its middle, moved by
-# the difference of the two directions' sense-net crossings.
+# The first strobe goes this many LSB after the crossing of d, and the
+# search of its direction goes on alone until it has a bracket. Its later
+# strobes go APERTURE clk-to-q delays after the crossing of the sense nets
+# that the strobes showed. The other direction then starts at the middle of
+# that bracket, because a comparator that passes decides both edges alike,
+# and the two run side by side. Inside a bracket the latch is taken to
+# regenerate with a time constant of TAU clk-to-q delays until its own
+# delays give one.
 FIRST_GUESS_LSB = -1.2
-APERTURE_LSB = -4.0
+APERTURE = -0.52
+TAU = 0.8
 FIRST_STEP = 2e-12
-SHARED_STEP = 0.4e-12
+SHARED_STEP = 1e-12
+
+# Each strobe is placed from the ring's state this long before its start
+# edge, so that the last crossing it extrapolates from follows the last
+# strobe's disturbance of the ring.
+PLACE_AHEAD = 30e-12
+
+# The start to clk delay and the crossing's offset from its prediction
+# scatter by about 0.1 ps from strobe to strobe, so each is predicted from
+# the mean of its last few values rather than from the last alone.
+MEMORY = 4
 
 # ---------------------------------------------------------------- strobe deck
 # A first strobe sets every latch, so that the idle span after it is free
@@ -258,6 +273,17 @@ class Session:
             raise MeasureError(f"ngspice: {bad[0]}")
         return lines
 
+    def last(self, *vectors):
+        """The latest value of each vector."""
+        commands = ["let last = length(time) - 1"] + [f"print {vector}[last]" for vector in vectors]
+        values = []
+        for line in self.send(*commands):
+            if "=" in line and "[last]" in line:
+                values.append(float(line.split("=")[-1]))
+        if len(values) != len(vectors):
+            raise MeasureError(f"ngspice gave {len(values)} of the {len(vectors)} values asked for")
+        return values
+
     def advance(self, until, first=False):
         """Run or resume the transient up to a time."""
         self.send("delete all", f"stop when time > {until:.6g}", "run" if first else "resume")
@@ -293,6 +319,7 @@ class Plan:
         # and level keeps its own, and falls back on the direction's last.
         self.delay = {1: delay, -1: delay}
         self.delay_at = {}
+        self.offsets = {1: [], -1: []}
         self.next_free = 0.0
         self.drift = {1: 0.0, -1: 0.0}
         self.waves = None
@@ -336,9 +363,15 @@ class Plan:
     def strobe(self, direction, offset):
         """One event with clk offset from a crossing of d, read back once q holds."""
         level = int(self.waves["q"][1][-1] > self.vdd / 2)
-        self.delay[direction] = self.delay_at.get((direction, level), self.delay[direction])
+        if (direction, level) in self.delay_at:
+            self.delay[direction] = float(np.mean(self.delay_at[(direction, level)][-MEMORY:]))
         predicted = self.crossing(direction, offset)
         start = predicted + offset - self.delay[direction]
+        if start - PLACE_AHEAD > self.waves["d"][0][-1] + STEP:
+            self.session.advance(start - PLACE_AHEAD)
+            self.read()
+            predicted = self.crossing(direction, offset)
+            start = predicted + offset - self.delay[direction]
         width = self.delay[direction] + self.hold
         self.pulse(start, width)
         # A decision close to the metastable point settles late, so start is
@@ -346,8 +379,7 @@ class Plan:
         decided = False
         for _ in range(SETTLE_STEPS):
             self.session.advance(start + width)
-            self.read()
-            if sampler.resolved(self.waves, self.vdd):
+            if sampler.resolved_levels(*self.session.last(*RING_PROBES[-2:]), self.vdd):
                 decided = True
                 break
             width += SETTLE_STEP
@@ -363,24 +395,27 @@ class Plan:
             self.undecided.append(float(edges[0]))
             self.session.log.write(f"# strobe at {start * 1e9:.4g} ns left the latch undecided for "
                                    f"{SETTLE_STEPS} steps\n")
-        self.delay[direction] = edges[0] - start
-        self.delay_at[(direction, level)] = self.delay[direction]
+        self.delay_at.setdefault((direction, level), []).append(edges[0] - start)
+        self.delay[direction] = float(np.mean(self.delay_at[(direction, level)][-MEMORY:]))
         self.next_free = start + width + 2 * EDGE + RECOVERY_DELAYS * self.delay[direction]
         self.spans.append((start, self.next_free))
         actual = sampler.nearest(sampler.d_crossings(self.waves, direction), predicted)
-        self.drift[direction] += actual - predicted
-        self.session.log.write(f"# strobe {direction:+d} delay {self.delay[direction] * 1e12:.3f} ps aim {offset * 1e12:.3f} ps, got {(edges[0] - actual) * 1e12:.3f} ps, "
-                               f"crossing {(actual - predicted) * 1e12:+.3f} ps off\n")
+        self.offsets[direction].append(actual - predicted + self.drift[direction])
+        self.drift[direction] = float(np.mean(self.offsets[direction][-MEMORY:]))
+        self.session.log.write(f"# strobe {direction:+d} delay {(edges[0] - start) * 1e12:.3f} ps aim {offset * 1e12:.3f} ps, "
+                               f"got {(edges[0] - actual) * 1e12:.3f} ps, crossing {(actual - predicted) * 1e12:+.3f} ps off\n")
 
 
 def ready(waves):
-    """Whether the ring's period has settled and v(vref) holds still."""
+    """Whether the ring's period has settled in both directions of d and
+    v(vref) holds still."""
     time, vref = waves["vref"]
-    rises = sampler.d_crossings(waves, 1)
-    if len(rises) < READY_RISES or time[-1] < READY_STEP:
+    if time[-1] < READY_STEP:
         return False
-    if abs(np.diff(rises[-3:], 2)[0]) > READY_PERIOD:
-        return False
+    for direction in (1, -1):
+        edges = sampler.d_crossings(waves, direction)
+        if len(edges) < READY_RISES or abs(np.diff(edges[-3:], 2)[0]) > READY_PERIOD:
+            return False
     before = float(np.interp(time[-1] - READY_STEP, time, vref))
     return abs(vref[-1] - before) < READY_DRIFT
 
@@ -393,8 +428,9 @@ def middle(records):
     return (low + high) / 2
 
 
-def next_offsets(waves, found, vdd, period):
+def next_offsets(waves, found, vdd, period, clk_to_q):
     """The next clk offset of each direction still searching."""
+    points = sampler.search_points(found)
     records = sampler.search_records(found)
     sense = {direction: sampler.sense_offsets(waves, found, vdd, period, direction) for direction in (1, -1)}
     offsets = {}
@@ -402,24 +438,24 @@ def next_offsets(waves, found, vdd, period):
         other = -direction
         guess, step = FIRST_GUESS_LSB * period / sampler.SLOTS, FIRST_STEP
         if sense[direction]:
-            guess = float(np.median(sense[direction])) + APERTURE_LSB * period / sampler.SLOTS
+            guess = float(np.median(sense[direction])) + APERTURE * clk_to_q
         shared = middle(records[other])
         if shared is not None:
             guess, step = shared, SHARED_STEP
-            if sense[direction] and sense[other]:
-                guess += float(np.median(sense[direction]) - np.median(sense[other]))
-        offset = sampler.next_offset(records[direction], guess, step)
+        elif len(records[other]) > len(records[direction]):
+            continue
+        offset = sampler.interpolated_offset(points[direction], guess, step, TAU * clk_to_q)
         if offset is not None:
             offsets[direction] = offset
     return offsets
 
 
-def search(session, folder, vdd, delay, hold):
+def search(session, folder, vdd, delay, clk_to_q):
     """Strobes until both decision instants are bracketed; returns the
     waveforms, the time at which the strobes began and the clk edges that
-    left the latch undecided. delay is the start to clk delay seen on the
-    strobe deck."""
-    plan = Plan(session, folder, vdd, delay, hold)
+    left the latch undecided. delay is the start to clk delay and clk_to_q
+    the clk to q delay seen on the strobe deck."""
+    plan = Plan(session, folder, vdd, delay, HOLD * clk_to_q)
     session.send("set num_threads=1", "save " + " ".join(RING_PROBES))
     session.advance(FIRST_STROBE, first=True)
     plan.read()
@@ -440,7 +476,7 @@ def search(session, folder, vdd, delay, hold):
         found = (sampler.events(plan.waves, vdd, period, GUARD, start, plan.undecided)
                  if plan.waves["q"][0][-1] > start else [])
         found = [event for event in found if event["clk"] > start]
-        offsets = next_offsets(plan.waves, found, vdd, period)
+        offsets = next_offsets(plan.waves, found, vdd, period, clk_to_q)
         if not offsets:
             return plan.waves, start, plan.undecided
         direction = min(offsets, key=lambda key: plan.crossing(key, offsets[key]))
@@ -481,7 +517,7 @@ def main():
         session = Session(env["folder"], deck, os.path.join(env["folder"], "sampler_ngspice.log"))
         try:
             waves, start, undecided = search(session, env["folder"], env["vdd"], delay,
-                                             HOLD * strobe_figures["clk_to_q_ps"] * 1e-12)
+                                             strobe_figures["clk_to_q_ps"] * 1e-12)
         finally:
             session.close()
         ring_figures, tap = sampler.measure_ring(waves, env["vdd"], start - IDLE, (start - IDLE, start), GUARD,

@@ -62,6 +62,28 @@ SENSE_SWING = 0.1
 FIRST_STEP = 8e-12
 GUESS_SPAN = 0.9
 
+# The latch outputs count as split once they differ by this share of vdd,
+# which times a decision's delay after its clk edge.
+SPLIT = 0.5
+
+# Near its decision instant the latch takes longer to decide by tau for
+# every halving of the clk offset from it, as a latch regenerating from a
+# small input does. A bracket wider than INTERPOLATE_WIDTH resolutions is
+# split where that law puts the instant, and the next strobe goes AIM_SPAN
+# resolutions beyond that point toward the bracket's wider side, so that it
+# is likely to close that side. Events farther than FIT_SPAN from the
+# estimate leave the fit of tau, because the latch saturates there.
+INTERPOLATE_WIDTH = 5.0
+AIM_SPAN = 0.3
+FIT_SPAN = 10e-12
+FIT_PASSES = 3
+
+# At the slow corners the latch can stay undecided a few ps away from where
+# it decides both ways, so a side still open beside an undecided strobe is
+# sought at least this far from it. A second undecided strobe in the same
+# direction would leave the instant ambiguous.
+UNDECIDED_STEP = 4e-12
+
 
 # ---------------------------------------------------------------- readers
 def read_ring(path):
@@ -133,8 +155,25 @@ def q_level(waves, instant, vdd):
 
 def resolved(waves, vdd):
     """Whether the StrongARM has decided at the end of the waves."""
-    last = sorted((waves["out_a"][1][-1], waves["out_b"][1][-1]))
-    return last[0] < RAIL * vdd and last[1] > RESOLVED * vdd
+    return resolved_levels(waves["out_a"][1][-1], waves["out_b"][1][-1], vdd)
+
+
+def resolved_levels(out_a, out_b, vdd):
+    """Whether two latch output levels show a decision."""
+    low, high = sorted((out_a, out_b))
+    return low < RAIL * vdd and high > RESOLVED * vdd
+
+
+def decision_delay(waves, clk, until, vdd):
+    """Time from a clk edge until the latch outputs split, or None if they
+    do not split before until."""
+    time, out_a = waves["out_a"]
+    _, out_b = waves["out_b"]
+    keep = (time > clk) & (time < until)
+    split = np.nonzero(np.abs(out_a[keep] - out_b[keep]) > SPLIT * vdd)[0]
+    if len(split) == 0:
+        return None
+    return float(time[keep][split[0]] - clk)
 
 
 def nearest(edges, instant):
@@ -167,6 +206,7 @@ def events(waves, vdd, period, guard, after=0.0, undecided=()):
         if rise is None or fall is None:
             raise MeasureError(f"d does not cross v(vref) both ways around the clk edge at {edge * 1e9:.4g} ns")
         decided = not any(abs(edge - other) < UNDECIDED_MATCH for other in undecided)
+        delay = decision_delay(waves, edge, read_at, vdd) if "out_a" in waves else None
         found.append({
             "clk": float(edge),
             "rise": rise,
@@ -176,6 +216,7 @@ def events(waves, vdd, period, guard, after=0.0, undecided=()):
             "q_before": q_level(waves, before_at, vdd),
             "q_after": q_level(waves, read_at, vdd) if decided else None,
             "near": min(abs(edge - rise), abs(edge - fall)) < NEAR * period,
+            "delay": delay if decided else None,
         })
     return found
 
@@ -192,15 +233,22 @@ def search_records(found):
     high for a rising crossing, q low for a falling one, and None where the
     latch stayed undecided.
     """
-    records = {1: [], -1: []}
+    return {direction: [(x, after) for x, after, _ in points]
+            for direction, points in search_points(found).items()}
+
+
+def search_points(found):
+    """(x, after, delay) of the events near a crossing, for each direction;
+    delay is the decision delay, None where it is not known."""
+    points = {1: [], -1: []}
     for event in found:
         if not event["near"]:
             continue
         direction = direction_of(event)
         x = event["x_rise"] if direction > 0 else event["x_fall"]
         after = None if event["q_after"] is None else event["q_after"] == (1 if direction > 0 else 0)
-        records[direction].append((x, after))
-    return records
+        points[direction].append((x, after, event.get("delay")))
+    return points
 
 
 def clk_to_q(waves, vdd, guard, after):
@@ -231,25 +279,48 @@ def clk_to_q(waves, vdd, guard, after):
 
 
 # ---------------------------------------------------------------- sense nets
-def sense_offsets(waves, found, vdd, period, direction):
-    """Where sense_b crosses sense_a in the searching events of one direction,
-    relative to the crossing of d. sense_b rises through sense_a when d
-    rises and falls through it when d falls. Events whose window missed the
-    crossing give nothing."""
+def sense_crossings(waves, found, vdd, period, direction):
+    """(x, offset, level) of the searching events of one direction: the
+    event's clk offset, where sense_b crosses sense_a relative to the
+    crossing of d, and the level of both nets there. sense_b rises through
+    sense_a when d rises and falls through it when d falls. Events whose
+    window missed the crossing give nothing."""
     time, sense_a = waves["sense_a"]
     _, sense_b = waves["sense_b"]
     found_here = crossings(time, sense_b - sense_a, 0.0, direction)
     value = np.interp(found_here, time, sense_a)
-    found_here = found_here[(value > SENSE_SWING * vdd) & (value < (1 - SENSE_SWING) * vdd)]
-    offsets = []
+    inside = (value > SENSE_SWING * vdd) & (value < (1 - SENSE_SWING) * vdd)
+    found_here, value = found_here[inside], value[inside]
+    result = []
     for event in found:
         if not event["near"] or direction_of(event) != direction:
             continue
         origin = event["rise"] if direction > 0 else event["fall"]
-        close = found_here[np.abs(found_here - origin) < NEAR * period]
+        close = np.nonzero(np.abs(found_here - origin) < NEAR * period)[0]
         if len(close):
-            offsets.append(float(close[np.argmin(np.abs(close - origin))] - origin))
-    return offsets
+            nearest_index = close[np.argmin(np.abs(found_here[close] - origin))]
+            x = event["x_rise"] if direction > 0 else event["x_fall"]
+            result.append((x, float(found_here[nearest_index] - origin), float(value[nearest_index])))
+    return result
+
+
+def sense_offsets(waves, found, vdd, period, direction):
+    """Offsets of the sense-net crossings from the crossing of d, in the
+    searching events of one direction."""
+    return [offset for _, offset, _ in sense_crossings(waves, found, vdd, period, direction)]
+
+
+def sense_at(crossed, instant):
+    """(offset, level) of the sense-net crossing in the events whose clk
+    came closest to a decision instant, one on each side of it where there
+    are both; crossed holds (x, offset, level) as sense_crossings gives."""
+    if not crossed:
+        raise MeasureError("no searching event saw the sense nets cross")
+    below = [item for item in crossed if item[0] <= instant]
+    above = [item for item in crossed if item[0] > instant]
+    chosen = [max(below, key=lambda item: item[0])] if below else []
+    chosen += [min(above, key=lambda item: item[0])] if above else []
+    return float(np.mean([item[1] for item in chosen])), float(np.mean([item[2] for item in chosen]))
 
 
 # ---------------------------------------------------------------- search
@@ -292,6 +363,66 @@ def next_offset(records, guess=0.0, step=FIRST_STEP):
     if records[-1][0] == lo == guess and lo + span < hi:
         return lo + span
     return (lo + hi) / 2
+
+
+def interpolated_instant(lower, upper, tau):
+    """The decision instant between two events on either side of it, each
+    (x, delay), where the latch delay grows by tau each time the distance
+    to the instant shrinks by e."""
+    (x_low, delay_low), (x_high, delay_high) = lower, upper
+    ratio = np.exp(np.clip((delay_high - delay_low) / tau, -30.0, 30.0))
+    return float((x_low + ratio * x_high) / (1 + ratio))
+
+
+def regeneration_tau(points, instant):
+    """tau fitted to the events' delays around an estimated instant, or None
+    where fewer than three events lie within FIT_SPAN of it or the fit is
+    not a regenerating latch. points hold (x, delay)."""
+    near = [(x, delay) for x, delay in points
+            if delay is not None and RESOLUTION / 4 < abs(x - instant) < FIT_SPAN]
+    if len(near) < 3:
+        return None
+    distance = np.log([abs(x - instant) for x, _ in near])
+    if np.ptp(distance) < 0.5:
+        return None
+    slope = -np.polyfit(distance, [delay for _, delay in near], 1)[0]
+    return float(slope) if slope > 0 else None
+
+
+def interpolated_offset(points, guess=0.0, step=FIRST_STEP, tau=None):
+    """The clk offset to try next, as next_offset gives it, except that a
+    wide bracket is split where the latch's delays put the decision
+    instant. points hold (x, after, delay); tau is the fallback where the
+    events do not fit one."""
+    records = [(x, after) for x, after, _ in points]
+    lo, hi = bracket(records)
+    undecided = [x for x, after in records if after is None]
+    if undecided and (lo is None or hi is None):
+        reach = max(step * 2 ** (len(records) - 1), UNDECIDED_STEP)
+        return min(undecided) - reach if lo is None else max(undecided) + reach
+    offset = next_offset(records, guess, step)
+    if offset is None or lo is None or hi is None or hi - lo <= INTERPOLATE_WIDTH * RESOLUTION:
+        return offset
+
+    # two strobes in a row that closed the same side show an estimate that
+    # leans the wrong way, so the bracket is halved instead
+    if len(records) >= 2 and records[-1][1] == records[-2][1]:
+        return offset
+    lower = [(x, delay) for x, after, delay in points if after is False and x == lo]
+    upper = [(x, delay) for x, after, delay in points if after is True and x == hi]
+    if lower[0][1] is None or upper[0][1] is None:
+        return offset
+    delays = [(x, delay) for x, _, delay in points]
+    estimate = (lo + hi) / 2
+    for _ in range(FIT_PASSES):
+        fitted = regeneration_tau(delays, estimate) or tau
+        if fitted is None:
+            return offset
+        estimate = interpolated_instant(lower[0], upper[0], fitted)
+    toward = -1 if estimate - lo > hi - estimate else 1
+    aim = estimate + toward * AIM_SPAN * RESOLUTION
+    margin = RESOLUTION / 4
+    return float(np.clip(aim, lo + margin, hi - margin))
 
 
 def decision_instant(records):
@@ -385,6 +516,8 @@ def measure_ring(waves, vdd, settle, idle, guard, undecided=()):
     records = search_records(found)
     rise = decision_instant(records[1])
     fall = decision_instant(records[-1])
+    sense_rise = sense_at(sense_crossings(waves, found, vdd, period, 1), rise)
+    sense_fall = sense_at(sense_crossings(waves, found, vdd, period, -1), fall)
 
     active = (idle[1], waves["q"][0][-1])
     if found[0]["clk"] < active[0]:
@@ -396,6 +529,8 @@ def measure_ring(waves, vdd, settle, idle, guard, undecided=()):
         "shift_rise_ps_0": rise * 1e12,
         "shift_fall_ps_0": fall * 1e12,
         "level_v": decision_level,
+        "sense_crossing_v": (sense_rise[1] + sense_fall[1]) / 2,
+        "latch_rise_minus_fall_ps": ((rise - sense_rise[0]) - (fall - sense_fall[0])) * 1e12,
         "lsb_ps": lsb * 1e12,
         "tap_energy_fj": tap[1] * 1e15,
         "events": len(found),
