@@ -53,7 +53,8 @@ MOST_EVENTS = 32
 # The first strobe goes this many LSB after the crossing of d, and the
 # search of its direction goes on alone until it has a bracket. Its later
 # strobes go APERTURE clk-to-q delays after the crossing of the sense nets
-# that the strobes showed. The other direction then starts at the middle of
+# that the strobes showed (0.53 and 0.51 of clk-to-q before the crossing at
+# typical and slow_cold with nominal devices, run build/runs/before_nominal). The other direction then starts at the middle of
 # that bracket, because a comparator that passes decides both edges alike,
 # and the two run side by side. Inside a bracket the latch is taken to
 # regenerate with a time constant of TAU clk-to-q delays until its own
@@ -304,9 +305,9 @@ class Plan:
 
     The crossing of d is predicted from the last one and the period. The
     open window loads the nodes a little differently, so the real crossing
-    comes slightly off that prediction; the error of the last strobe in the
-    same direction is added to the next prediction. Every offset that counts
-    is measured afterwards.
+    comes slightly off that prediction; the mean error of the last strobes in
+    the same direction is added to the next prediction. Every offset that
+    counts is measured afterwards.
     """
 
     def __init__(self, session, folder, vdd, delay, hold):
@@ -379,7 +380,7 @@ class Plan:
         decided = False
         for _ in range(SETTLE_STEPS):
             self.session.advance(start + width)
-            if sampler.resolved_levels(*self.session.last(*RING_PROBES[-2:]), self.vdd):
+            if sampler.resolved_levels(*self.session.last("v(xdut.out_a)", "v(xdut.out_b)"), self.vdd):
                 decided = True
                 break
             width += SETTLE_STEP

@@ -441,3 +441,64 @@ extra-gate fault reruns all of them, two at a time, for 23.6 minutes.
 Not mended in this release: the model's two block runs (6 ns of the ring
 with the open bank, 24 latch periods) would have to fall under a minute,
 or the tap-load fault move to a shorter row.
+
+51. Two undecided strobes before a bracket at slow_cold
+=======================================================
+
+Once the sampler search placed its strobes from the sense-net crossing and
+the clk-to-q delay, the slow_cold run with nominal devices put two rising
+strobes at −40.36 and −38.73 ps, both left undecided for the whole settle
+time, before any strobe had decided on the early side. The run stopped with
+"2 strobes left the latch undecided in one direction". At slow_cold the
+latch stays undecided over a few ps, and the search tried its guess again
+while the bracket was open. A side still open next to an undecided strobe
+is now sought at least 4 ps beyond it (``UNDECIDED_STEP``), and the same
+run then found both instants with 6 strobes. The run was the bench script
+on the slow_cold deck of ``build/runs/before_nominal``, outside signoff
+(``build/profile/prof2_slow_cold.txt``, then ``prof3_slow_cold.txt``).
+
+52. A 10 ps time step moves the decision instants
+=================================================
+
+The sampler bench was run with its print step, and so its largest time
+step, at 10 ps instead of 5 ps, at typical and fast_cold with nominal
+devices (``build/profile/run_typical_s10`` and ``run_fast_cold_s10``). At
+typical the rising instant came out at −18.48 ps against −18.87 ps
+(0.027 LSB) and the LSB at 14.580 ps against 14.538 ps, and neither run
+was faster (42 s each, 13 strobes). The step stays at 5 ps.
+
+53. The sampler bench repeats its instants to 0.02 LSB only
+===========================================================
+
+The bench as it stood on main was run with its first strobe at −1.3 LSB
+instead of −1.2 LSB, nominal devices (``build/profile/run_typical_orig13``
+and ``run_fast_cold_orig13``). At typical the rising and falling instants
+moved from −18.87 and −19.05 ps to −18.64 and −18.74 ps (0.015 and
+0.021 LSB), and at fast_cold from −11.88 and −11.83 ps to −12.03 and
+−11.92 ps (0.016 and 0.010 LSB). Each strobe lands 0.1 to 0.4 ps from its
+aim, because the crossing of d and the start-to-clk delay scatter from
+strobe to strobe, decisions up to 0.5 ps apart may disagree, and the
+instant depends on the level of q before the strobe (entry 54). A search
+that places its strobes differently therefore cannot be held to 0.01 LSB
+of the old one at every corner. Not mended.
+
+54. A replay of the ring decides 0.75 ps early
+==============================================
+
+To take the fine search off the ring, the tap under test was simulated
+alone, with its devices' mismatch draws copied from the ring deck through
+``show`` and ``alter``, on behavioural-source copies of its three nodes,
+v(vref), win and clk recorded from a ring strobe, with win and clk moved
+against the nodes. At typical with nominal devices it settled on −19.62
+and −19.80 ps against −18.87 and −19.05 ps on the ring. A ring strobe at
+−19.86 ps and its replay at −19.84 ps had the same node, clk, sense-net
+and latch-output waveforms within 3 mV until the latch regenerated, and
+differed in q only: 1.2 V before the ring strobe, 0 V before the replayed
+one. The output stage loads out_a and out_b differently with q high or
+low and while q switches, so the comparator's decision depends on its last
+decision by up to about 0.75 ps (0.05 LSB). A replay would have to set q
+before each slot as the ring had it. The replay was not kept, and the
+bench stays on the ring. PWL sources were tried first and broke the time
+step at every corner (2,000 time points a ns, slower than the ring), while
+behavioural sources ran at 0.15 s a ns. The decks are in
+``build/profile/run_typical`` (``sampler_replay_*.sp``).

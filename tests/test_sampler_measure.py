@@ -173,6 +173,12 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures["counter_energy_fj"], CHARGE / 2 * VDD * 1e15, delta=0.3)
         self.assertAlmostEqual(counter[0], 2 * LEAKAGE * VDD, delta=1e-9)
 
+    def test_sense_crossing_and_latch_part(self):
+        # the sense nets cross at mid-rail 30 ps after d at both edges
+        figures = measure_ring(ring(rise_shift=3e-12, fall_shift=-2e-12))
+        self.assertAlmostEqual(figures["sense_crossing_v"], VDD / 2, delta=0.01)
+        self.assertAlmostEqual(figures["latch_rise_minus_fall_ps"], 5.0, delta=0.2)
+
     def test_bank_power(self):
         tap, counter = (1e-6, 40e-15), (2e-6, 10e-15)
         expected = 30 * (1e-6 + 40e-15 * 100e6) + 20 * (2e-6 + 10e-15 * 100e6)
@@ -239,6 +245,72 @@ class Search(unittest.TestCase):
     def test_wide_bracket_fails(self):
         with self.assertRaises(MeasureError):
             sampler.decision_instant([(0.0, False), (1e-12, True)])
+
+
+# ---------------------------------------------------------------- interpolated search
+class Interpolation(unittest.TestCase):
+
+    TAU = 80e-12
+
+    def delay(self, x, instant=-1e-12):
+        """Decision delay of a latch regenerating with TAU."""
+        return 400e-12 - self.TAU * np.log(abs(x - instant) / 1e-12)
+
+    def test_instant_between_two_events(self):
+        lower, upper = (-3e-12, self.delay(-3e-12)), (0.0, self.delay(0.0))
+        self.assertAlmostEqual(sampler.interpolated_instant(lower, upper, self.TAU), -1e-12, delta=1e-15)
+
+    def test_equal_delays_give_the_middle(self):
+        self.assertAlmostEqual(sampler.interpolated_instant((0.0, 3e-10), (2e-12, 3e-10), self.TAU), 1e-12,
+                               delta=1e-16)
+
+    def test_tau_fitted_from_the_delays(self):
+        points = [(x, self.delay(x)) for x in (-5e-12, -2e-12, -1.5e-12, 0.5e-12, 3e-12)]
+        self.assertAlmostEqual(sampler.regeneration_tau(points, -1e-12), self.TAU, delta=1e-15)
+
+    def test_tau_needs_three_events(self):
+        self.assertIsNone(sampler.regeneration_tau([(0.0, 3e-10), (1e-12, 3.5e-10)], 2e-12))
+
+    def test_wide_bracket_is_split_near_the_instant(self):
+        points = [(x, x > -1e-12, self.delay(x)) for x in (-9e-12, 3e-12, -6e-12, 1e-12)]
+        offset = sampler.interpolated_offset(points, tau=self.TAU)
+        self.assertLess(abs(offset - -1e-12), sampler.RESOLUTION)
+
+    def test_same_side_twice_halves_the_bracket(self):
+        points = [(-9e-12, False, None), (3e-12, True, None), (1e-12, True, None)]
+        self.assertAlmostEqual(sampler.interpolated_offset(points, tau=self.TAU), -4e-12, delta=1e-16)
+
+    def test_narrow_bracket_is_halved(self):
+        points = [(0.0, False, 3e-10), (0.6e-12, True, 3e-10)]
+        self.assertAlmostEqual(sampler.interpolated_offset(points, tau=self.TAU), 0.3e-12, delta=1e-16)
+
+    def test_undecided_strobe_without_a_bracket_steps_out(self):
+        points = [(0.0, True, 3e-10), (-5e-12, None, None)]
+        self.assertAlmostEqual(sampler.interpolated_offset(points, step=1e-12, tau=self.TAU),
+                               -5e-12 - sampler.UNDECIDED_STEP, delta=1e-16)
+        points = [(-10e-12, False, 3e-10), (-5e-12, None, None)]
+        self.assertAlmostEqual(sampler.interpolated_offset(points, step=1e-12, tau=self.TAU),
+                               -5e-12 + sampler.UNDECIDED_STEP, delta=1e-16)
+
+    def test_found_instant_ends_the_search(self):
+        self.assertIsNone(sampler.interpolated_offset([(0.0, False, 3e-10), (0.1e-12, True, 3e-10)]))
+
+    def test_decision_delay_from_the_latch_outputs(self):
+        time = np.arange(0, 1e-9, 1e-12)
+        split = np.clip((time - 0.3e-9) / 100e-12, 0, 1)
+        waves = {"out_a": (time, VDD * (1 - split)), "out_b": (time, np.full(len(time), VDD))}
+        self.assertAlmostEqual(sampler.decision_delay(waves, 0.1e-9, 1e-9, VDD), 0.25e-9, delta=2e-12)
+        self.assertIsNone(sampler.decision_delay(waves, 0.1e-9, 0.3e-9, VDD))
+
+    def test_sense_level_at_the_instant_takes_the_nearest_events(self):
+        crossed = [(-5e-12, 30e-12, 0.50), (-1.2e-12, 31e-12, 0.52), (-0.8e-12, 33e-12, 0.56), (4e-12, 40e-12, 0.7)]
+        offset, level = sampler.sense_at(crossed, -1e-12)
+        self.assertAlmostEqual(offset, 32e-12, delta=1e-16)
+        self.assertAlmostEqual(level, 0.54, delta=1e-9)
+
+    def test_sense_level_without_crossings_fails(self):
+        with self.assertRaises(MeasureError):
+            sampler.sense_at([], 0.0)
 
 
 # ---------------------------------------------------------------- bad input
