@@ -53,12 +53,12 @@ MOST_EVENTS = 32
 # The first strobe goes this many LSB after the crossing of d, and the
 # search of its direction goes on alone until it has a bracket. Its later
 # strobes go APERTURE clk-to-q delays after the crossing of the sense nets
-# that the strobes showed (0.53 and 0.51 of clk-to-q before the crossing at
-# typical and slow_cold with nominal devices, run build/runs/before_nominal). The other direction then starts at the middle of
-# that bracket, because a comparator that passes decides both edges alike,
-# and the two run side by side. Inside a bracket the latch is taken to
-# regenerate with a time constant of TAU clk-to-q delays until its own
-# delays give one.
+# that the strobes showed (0.53 and 0.51 of clk-to-q before it at typical
+# and slow_cold with nominal devices, run build/runs/before_nominal). The
+# other direction then starts at the middle of that bracket, because a
+# comparator that passes decides both edges alike, and the two run side by
+# side. Inside a bracket the latch is taken to regenerate with a time
+# constant of TAU clk-to-q delays until its own delays give one.
 FIRST_GUESS_LSB = -1.2
 APERTURE = -0.52
 TAU = 0.8
