@@ -259,6 +259,7 @@ def model_agreement(env, code, waves, starts, stops, readings):
     for half in model_blocks.HALVES:
         for direction in ("rise", "fall"):
             parameters[f"{half}_{direction}_shift"] = blocks[f"{half}_{direction}_shift"]
+        parameters[f"{half}_map"] = blocks[f"{half}_map"]
     parameters["count_shift"] = blocks["count_shift"]
 
     folder = os.path.join(env["folder"], "model")

@@ -7,6 +7,7 @@ import subprocess
 
 import numpy as np
 
+from measure.bank import fields_of, tap_instants
 from measure.edges import MeasureError, _is_number
 
 NODES = 15
@@ -15,6 +16,7 @@ RANGE = 300
 
 SINGLE = ("period", "ring_zero", "tau_c", "tau", "start_latency", "stop_latency", "word_delay", "count_shift")
 LISTS = ("node_rise", "node_fall", "start_rise_shift", "start_fall_shift", "stop_rise_shift", "stop_fall_shift")
+MAPS = ("start_map", "stop_map")
 
 # player clock, as in model_player.sv, in ps
 CLOCK_PERIOD = 10000.0
@@ -26,12 +28,13 @@ CLOCK_LEAD = 500.0
 WORD_ALLOWANCE = 300.0
 
 SOURCES = ["rtl/tdc_logic.sv", "model/tdc_model.sv", "benches/model_player.sv"]
+INSTANTS = "instants.txt"
 
 
 # ---------------------------------------------------------------- parameter file
 def write_parameters(path, parameters, title):
     """Write a parameter file that tdc_model.sv reads, times in ps."""
-    missing = [name for name in SINGLE + LISTS if name not in parameters]
+    missing = [name for name in SINGLE + LISTS + MAPS if name not in parameters]
     if missing:
         raise MeasureError(f"model parameters lack {', '.join(missing)}")
     lines = [f"# {title}"]
@@ -45,6 +48,12 @@ def write_parameters(path, parameters, title):
         if values.shape != (NODES,) or not np.all(np.isfinite(values)):
             raise MeasureError(f"model parameter {name} needs {NODES} finite values")
         lines.append(f"{name:<17} " + " ".join(f"{value:.4f}" for value in values))
+    for name in MAPS:
+        values = np.asarray(parameters[name])
+        if values.shape != (NODES,) or np.any(values != np.round(values)) or np.any(values < 0) \
+                or np.any(values >= 2 * NODES):
+            raise MeasureError(f"model parameter {name} needs {NODES} comparators, each 0 to {2 * NODES - 1}")
+        lines.append(f"{name:<17} " + " ".join(str(int(value)) for value in values))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -60,17 +69,31 @@ def ideal_parameters(period, tau_c_lsb=5.0, tau_lsb=12.5, latency=150.0):
         "count_shift": 0.0,
         "node_rise": rise, "node_fall": (rise + 15 * lsb) % period,
         "start_rise_shift": zero, "start_fall_shift": zero, "stop_rise_shift": zero, "stop_fall_shift": zero,
+        "start_map": np.arange(NODES), "stop_map": np.arange(NODES),
     }
 
 
 # ---------------------------------------------------------------- decision instants
-def decision_instants(parameters, half):
-    """The 30 instants of one half at which its comparators decide, after
-    ring zero and folded into one period, sorted."""
+def comparator_instants(parameters, half):
+    """Where each comparator of a half decides its node's rise and its fall,
+    in ps after ring zero, folded into one period."""
     period = parameters["period"]
     rise = np.asarray(parameters["node_rise"]) + np.asarray(parameters[f"{half}_rise_shift"])
     fall = np.asarray(parameters["node_fall"]) + np.asarray(parameters[f"{half}_fall_shift"])
-    return np.sort(np.concatenate([rise, fall]) % period)
+    return rise % period, fall % period
+
+
+def bit_instants(parameters, half):
+    """(high, low): where each word bit of a half goes high and low, through
+    the half's map, in ps after ring zero."""
+    rise, fall = comparator_instants(parameters, half)
+    return tap_instants(rise, fall, parameters[f"{half}_map"])
+
+
+def decision_instants(parameters, half):
+    """The 30 instants of one half at which its comparators decide, after
+    ring zero and folded into one period, sorted."""
+    return np.sort(np.concatenate(comparator_instants(parameters, half)))
 
 
 def mid_bin(parameters, half, near_lsb):
@@ -144,15 +167,18 @@ def build_player(folder, root):
     return program
 
 
-def play(program, folder):
+def play(program, folder, instants=False):
     """Run the player in a folder that holds model.params and stimulus.txt;
-    returns the path of the codes it logs."""
+    returns the path of the codes it logs. With instants the model also
+    writes where its word bits flip to instants.txt."""
     capture = os.path.join(folder, "codes.txt")
-    if os.path.exists(capture):
-        os.remove(capture)
+    for name in ("codes.txt", INSTANTS):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
     log_path = os.path.join(folder, "player.log")
+    arguments = [program] + ([f"+instants={INSTANTS}"] if instants else [])
     with open(log_path, "w") as log:
-        result = subprocess.run([program], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasureError(f"the model player failed; see {log_path}")
     return capture
@@ -182,6 +208,29 @@ def read_codes(path, periods):
             raise MeasureError(f"{path} holds code {code} and valid {valid}, out of range")
         readings.append((code, bool(valid)))
     return readings
+
+
+def read_instants(path):
+    """{half: (high, low)} of the model's word bits, in ps after ring zero,
+    as the model writes them: half, bit, high and low on each line."""
+    table = {}
+    for fields in fields_of(path):
+        if len(fields) != 4 or fields[0] not in ("start", "stop") or not fields[1].isdigit() \
+                or not all(_is_number(word) for word in fields[2:]):
+            raise MeasureError(f"{path} holds a garbled line: {' '.join(fields)!r}")
+        table[(fields[0], int(fields[1]))] = (float(fields[2]), float(fields[3]))
+    found = {}
+    for half in ("start", "stop"):
+        if any((half, bit) not in table for bit in range(NODES)):
+            raise MeasureError(f"{path} lacks a word bit of the {half} half")
+        found[half] = tuple(np.array([table[(half, bit)][side] for bit in range(NODES)]) for side in (0, 1))
+    return found
+
+
+def code_errors(readings, intervals, lsb, limit=2.0):
+    """Conversions whose code lies more than limit LSB from the interval."""
+    codes = np.array([code for code, _ in readings], dtype=float)
+    return int(np.sum(np.abs(codes - np.asarray(intervals) / lsb) > limit))
 
 
 # ---------------------------------------------------------------- code density

@@ -3,30 +3,40 @@
 # ----------------------------------------------------------------------------
 
 import os
-import subprocess
 
 import numpy as np
 
-from measure import ccro, counter, tdc
-from measure.edges import MeasureError, crossings, read_wrdata
+from measure import bank, ccro, counter, tdc
+from measure.edges import MeasureError, crossings
 from measure.model import STEPS, WORD_ALLOWANCE
-from measure.pipe import FAILURE, Simulator
+from measure.pipe import Simulator
 
 HALVES = ("start", "stop")
 RING_NODES = ccro.NODES
 
 # ---------------------------------------------------------------- ring run
-# Both halves of the bank sit on the ring with their windows held open and
-# their clocks low, so every sense net follows its nodes at every edge. The
-# counter path runs at the trim code, and a spare pulse generator with its
-# tau chains and a half's strobe load times the strobes.
+# Both halves of the bank sit on the ring with their windows held open, so
+# every sense net follows its nodes at every edge, and their clocks come
+# from the pulse generator. The counter path runs at the trim code. Once the
+# ring has settled and the period is known, start and stop are pulsed
+# together 15 times, each strobe a whole number of LSB further round the
+# period than the last, and the words show which comparator drives each
+# word bit. Sense crossings are taken before the first strobe, away from
+# the latches' kickback. A latch needs a rest between strobes that grows
+# faster than the ring period at the slow corners: at slow_cold a clk low
+# for 0.22 ns left latches deciding by turns whatever their inputs, so each
+# cycle lasts at least 1.4 periods, with the input high for 45 % of it.
 STEP = 5e-12
 SETTLE = 2.5e-9
-RUN = 6e-9
-START_EDGE = 3.6e-9
-STOP_EDGE = 4.2e-9
-PULSE = 3e-9
+STROBES_FROM = 4.5e-9
+CYCLE_PERIODS = 1.4
+HIGH_PART = 0.45
+RUN_TAIL = 0.8e-9
+RUN_LIMIT = 24e-9
 EDGE = 50e-12
+
+# A word is read this long before the next strobe's clock rises.
+READ_LEAD = 10e-12
 
 # The crossing of a comparator's own and partner nets that belongs to a node
 # edge is looked for from this far before the node crosses the decision
@@ -62,9 +72,11 @@ def tag(ring, stage):
 
 TAGS = [tag(ring, stage) for ring in range(3) for stage in range(5)]
 SENSE = [f"{half}_{kind}_{name}" for half in HALVES for kind in ("own", "partner") for name in TAGS]
+WORDS = [f"{half}_word{bit}" for half in HALVES for bit in range(15)]
 UNITS = [f"{half}_{name}" for half in HALVES for name in TAGS]
 COUNTER_SENSE = [f"{half}_a{bit}_{side}" for half in HALVES for bit in range(5) for side in ("sense_a", "sense_b")]
 STROBES = ["tclk_s", "tclk_sb", "tclk_p", "tclk_pb"]
+CLOCK = {"start": "tclk_s", "stop": "tclk_p"}
 
 
 def word_nodes(half):
@@ -73,8 +85,8 @@ def word_nodes(half):
 
 # ---------------------------------------------------------------- decks
 def ring_deck(env, code):
-    """The ring with both bank halves open, the counter path and a strobe
-    path, for one corner and sample."""
+    """The ring with both bank halves open on the pulse generator's clocks,
+    the counter path and the strobe path, for one corner and sample."""
     vdd = env["vdd"]
     nodes = " ".join(RING_NODES)
     counts = " ".join(f"count{bit}" for bit in range(5))
@@ -88,13 +100,11 @@ def ring_deck(env, code):
         f"vddo vddo 0 {ramp}",
         f"vdda vdda 0 {ramp}",
         "",
-        "* enable, windows open, bank clocks low, trim",
+        "* enable, windows open, trim",
         f"ven  en_source 0 pwl(0 0 0.2n 0 0.25n {vdd})",
         "ren  en_source en 1k",
         f"vwin win_source 0 {ramp}",
         "rwin win_source win_open 50",
-        "vclk clk_source 0 0",
-        "rclk clk_source clk_idle 50",
     ]
     for bit in range(3):
         lines += [f"vtrim{bit} trim{bit}_source 0 {vdd if (code >> bit) & 1 else 0}",
@@ -109,26 +119,24 @@ def ring_deck(env, code):
         f"xcounter cnt_clk en {counts} vddo 0 johnson_counter",
         f"xwires_counter {counts} cnt_clk 0 wire_loads_counter",
         "",
-        "* bank, both halves open",
-        f"xbank {nodes} {counts} win_open clk_idle win_open clk_idle win_open clk_idle win_open clk_idle",
+        "* bank, both halves open, clocked by the strobe path",
+        f"xbank {nodes} {counts} win_open tclk_s win_open tclk_sb win_open tclk_p win_open tclk_pb",
         f"+ {word_nodes('start')} {word_nodes('stop')} vdda 0 sample_bank",
         "",
-        "* strobe path with a whole bank's strobe load",
-        f"vstart start_source 0 pwl(0 0 {START_EDGE:.6g} 0 {START_EDGE + EDGE:.6g} {vdd} "
-        f"{START_EDGE + PULSE:.6g} {vdd} {START_EDGE + PULSE + EDGE:.6g} 0)",
+        "* strobe path, pulsed once the period is known",
+        "vstart start_source 0 pwl(0 0 1n 0)",
         "rstart start_source start 50",
-        f"vstop stop_source 0 pwl(0 0 {STOP_EDGE:.6g} 0 {STOP_EDGE + EDGE:.6g} {vdd} "
-        f"{STOP_EDGE + PULSE:.6g} {vdd} {STOP_EDGE + PULSE + EDGE:.6g} 0)",
+        "vstop stop_source 0 pwl(0 0 1n 0)",
         "rstop stop_source stop 50",
         "xpulse start stop twin_s tclk_s twin_p tclk_p vdda 0 pulse_gen",
         "xtau tclk_s twin_s tclk_p twin_p tclk_sb twin_sb tclk_pb twin_pb vdda 0 tau_delay",
         "xwires_strobes twin_s tclk_s twin_sb tclk_sb twin_p tclk_p twin_pb tclk_pb 0 wire_loads_bank",
-        "xload_sa twin_s  tclk_s  vdda 0 sampler_strobe_load taps=15 counters=5",
-        "xload_sb twin_sb tclk_sb vdda 0 sampler_strobe_load taps=0 counters=5",
-        "xload_pa twin_p  tclk_p  vdda 0 sampler_strobe_load taps=15 counters=5",
-        "xload_pb twin_pb tclk_pb vdda 0 sampler_strobe_load taps=0 counters=5",
         "",
-        f".tran {STEP:.6g} {RUN:.6g}",
+        "* the bank's window load, its clocks being on the bank itself",
+        "xload_sa twin_s  0 vdda 0 sampler_strobe_load taps=15 counters=5",
+        "xload_sb twin_sb 0 vdda 0 sampler_strobe_load taps=0 counters=5",
+        "xload_pa twin_p  0 vdda 0 sampler_strobe_load taps=15 counters=5",
+        "xload_pb twin_pb 0 vdda 0 sampler_strobe_load taps=0 counters=5",
     ]
     return lines
 
@@ -136,10 +144,50 @@ def ring_deck(env, code):
 def ring_probes():
     names = [*RING_NODES, "vref", *[f"count{bit}" for bit in range(5)], *STROBES, *SENSE]
     probes = [f"v({name})" for name in RING_NODES + ["vref"] + [f"count{bit}" for bit in range(5)] + STROBES]
-    probes += [f"v(xbank.{name})" for name in SENSE]
+    probes += [f"v(xbank.x{name.split('_', 1)[0]}.{name.split('_', 1)[1]})" for name in SENSE]
     names += COUNTER_SENSE
-    probes += [f"v(xbank.x{name.rsplit('_', 2)[0]}.{name.split('_', 2)[2]})" for name in COUNTER_SENSE]
+    probes += [f"v(xbank.x{name.split('_')[0]}.x{name.split('_')[1]}.{name.split('_', 2)[2]})"
+               for name in COUNTER_SENSE]
+    names += WORDS
+    probes += [f"v({name})" for name in WORDS]
     return probes, names
+
+
+def strobe_source(edges, width, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + width, vdd), (edge + width + EDGE, 0.0)]
+    return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+
+
+def ring_run(env, code):
+    """Run the ring deck, pulse start and stop 15 times once the period is
+    known, and return the waves with the strobe source edges and spacing."""
+    vdd = env["vdd"]
+    deck = os.path.join(env["folder"], "ring.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(ring_deck(env, code)) + f"\n.tran {STEP:.6g} {RUN_LIMIT:.6g}\n.end\n")
+    probes, names = ring_probes()
+    simulator = Simulator(env["folder"], deck, "ring.log")
+    try:
+        simulator.send("set num_threads=1", "save " + " ".join(probes))
+        simulator.run_until(STROBES_FROM - 0.1e-9)
+        early = simulator.waves("ring_early.txt", ["v(n_r0_s0)", "v(vref)"], ["n_r0_s0", "vref"])
+        time, reference = early["vref"]
+        level = float(np.mean(reference[time > SETTLE]))
+        rises = crossings(*early["n_r0_s0"], level, 1)
+        rises = rises[rises > SETTLE]
+        if len(rises) < 2:
+            raise MeasureError("n_r0_s0 rises fewer than twice before the strobes")
+        period = float((rises[-1] - rises[0]) / (len(rises) - 1))
+        edges, spacing = bank.strobe_edges(STROBES_FROM, period, CYCLE_PERIODS * period)
+        source = strobe_source(edges, HIGH_PART * spacing, vdd)
+        simulator.send(f"alter @vstart[pwl] = [ {source} ]", f"alter @vstop[pwl] = [ {source} ]")
+        simulator.run_until(edges[-1] + spacing + RUN_TAIL)
+        waves = simulator.waves("ring_waves.txt", probes, names)
+    finally:
+        simulator.close()
+    return waves, edges, spacing
 
 
 def latch_deck(env):
@@ -171,24 +219,6 @@ def latch_deck(env):
 
 
 # ---------------------------------------------------------------- runs
-def run_batch(folder, name, lines, probes, names):
-    """Run a deck to its end and read the saved vectors."""
-    deck = os.path.join(folder, f"{name}.sp")
-    data = f"{name}_waves.txt"
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-        handle.write(".control\nset num_threads=1\nsave " + " ".join(probes) + "\nrun\n")
-        handle.write(f"wrdata {data} " + " ".join(probes) + "\n.endc\n.end\n")
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        bad = [line.strip() for line in log if "->" not in line and FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed in {name}: {bad[0] if bad else 'exit ' + str(result.returncode)}")
-    return read_wrdata(os.path.join(folder, data), names)
-
-
 class Ramps:
     """The PWL points of one latch's own and partner sources so far."""
 
@@ -244,9 +274,16 @@ def latch_timing(env, level, slopes):
 
     count = len(UNITS)
     try:
-        simulator.send("set num_threads=1", "save " + " ".join(probes))
+        simulator.send("set num_threads=1", "save " + " ".join(probes) + " v(clk)")
         low_end, high_end = SKEW_RANGE
         after_rise, undecided_a = trial(np.full(count, high_end), True)
+        # Skews count from the clock source's edge; the bank's strobe is
+        # timed where its clock crosses mid-rail, a little later.
+        clock_wave = simulator.waves("latches_clk.txt", ["v(clk)"], ["clk"])["clk"]
+        clock_rises = crossings(*clock_wave, vdd / 2, 1)
+        if not len(clock_rises):
+            raise MeasureError("the latch run's clock does not rise")
+        clock_delay = float(clock_rises[0] - LATCH_EDGE)
         after_fall, undecided_b = trial(np.full(count, high_end), False)
         before_rise, undecided_c = trial(np.full(count, low_end), True)
         before_fall, undecided_d = trial(np.full(count, low_end), False)
@@ -265,7 +302,7 @@ def latch_timing(env, level, slopes):
                 bounds[rising] = [np.where(settled, low, middle), np.where(settled, middle, high)]
     finally:
         simulator.close()
-    return {("rise" if rising else "fall"): dict(zip(UNITS, (low + high) / 2))
+    return {("rise" if rising else "fall"): dict(zip(UNITS, (low + high) / 2 + clock_delay))
             for rising, (low, high) in bounds.items()}
 
 
@@ -282,9 +319,9 @@ def node_edges(waves, level, after):
     return edges
 
 
-def sense_crossings(waves, edges, period):
-    """Every crossing of own and partner nets near a node edge, per unit and
-    direction, with the level and the two slopes there."""
+def sense_crossings(waves, edges, period, until):
+    """Every crossing of own and partner nets near a node edge before a
+    time, per unit and direction, with the level and the two slopes there."""
     found = {}
     for half in HALVES:
         for ring in range(3):
@@ -297,6 +334,8 @@ def sense_crossings(waves, edges, period):
                     every = crossings(time, own - partner, 0.0, sign)
                     rows = []
                     for instant in edges[ccro.node_name(ring, stage)][direction]:
+                        if instant > until - AFTER * period:
+                            continue
                         crossing = near(every, instant, period)
                         if crossing is not None:
                             rows.append((instant, crossing, np.interp(crossing, time, own),
@@ -337,7 +376,7 @@ def comparator_shifts(found, timing):
     return shifts
 
 
-def counter_sense_delay(waves, vdd, period, after):
+def counter_sense_delay(waves, vdd, period, after, until):
     """Mean delay from a count bit crossing mid-rail to the crossing of its
     A sampler's two sense nets, over both halves and directions, in s."""
     delays = []
@@ -348,11 +387,11 @@ def counter_sense_delay(waves, vdd, period, after):
             _, sense_b = waves[f"{half}_a{bit}_sense_b"]
             found = crossings(time, sense_a - sense_b, 0.0, 0)
             for instant in crossings(time, value, vdd / 2, 0):
-                if instant > after:
+                if after < instant < until - AFTER * period:
                     crossing = near(found, instant, period)
                     if crossing is not None:
                         delays.append(crossing - instant)
-    if len(delays) < 10:
+    if len(delays) < 4:
         raise MeasureError("the counter samplers' sense nets cross too rarely after the count bits")
     return float(np.mean(delays))
 
@@ -374,24 +413,45 @@ def ring_timing(edges, after):
 
 
 # ---------------------------------------------------------------- parameters
+def strobe_words(waves, half, edges, spacing, zero, period, vdd):
+    """Ring phase of each strobe of a half, where its clock crosses
+    mid-rail, the 15 tap bits it left, read just before the next clock,
+    and each strobe's latency. At the slow corners a strobe's clock can
+    rise after the next source edge."""
+    clocks = tdc.rises(waves, CLOCK[half], vdd, edges[0])
+    latencies = clocks[:len(edges)] - edges[:len(clocks)]
+    if len(clocks) != len(edges) or np.ptp(latencies) > 0.1 * spacing or np.any(latencies <= 0):
+        raise MeasureError(f"{CLOCK[half]} does not rise once for each of {len(edges)} strobes")
+    end = waves[CLOCK[half]][0][-1]
+    reads = np.minimum(clocks + spacing - READ_LEAD, end)
+    if reads[-1] < clocks[-1] + spacing / 2:
+        raise MeasureError("the ring run ends before the last strobe's word has settled")
+    levels = np.array([[np.interp(read, *waves[f"{half}_word{bit}"]) for bit in range(15)] for read in reads])
+    return (clocks - zero) % period, bank.word_bits(levels, vdd), latencies
+
+
 def block_parameters(env, code, counter_path=True):
     """Model parameters in ps from the ring run and the latch run of one
-    corner and sample. env holds folder, header, netlist, root and vdd."""
+    corner and sample, with each half's map from taps to word bits. env
+    holds folder, header, netlist, root and vdd."""
     vdd = env["vdd"]
-    probes, names = ring_probes()
-    waves = run_batch(env["folder"], "ring", ring_deck(env, code), probes, names)
+    waves, strobes, spacing = ring_run(env, code)
+    quiet_until = strobes[0]
 
-    level = ccro.decision_level(waves["vref"], RUN, vdd)
+    level = ccro.decision_level(waves["vref"], waves["vref"][0][-1], vdd)
     edges = node_edges(waves, level, SETTLE)
     period, zero, rise, fall = ring_timing(edges, SETTLE)
-    found = sense_crossings(waves, edges, period)
+    found = sense_crossings(waves, edges, period, quiet_until)
     sense_level, slopes = crossing_figures(found)
     timing = latch_timing(env, sense_level, slopes)
+    np.savetxt(os.path.join(env["folder"], "latch_timing.txt"),
+               np.column_stack([[timing[direction][unit] * 1e12 for unit in UNITS] for direction in ("rise", "fall")]),
+               fmt="%.4f", header="rise_ps fall_ps, " + " ".join(UNITS))
     shifts = comparator_shifts(found, timing)
 
     # A counter sampler's latch is a tap's latch, so it takes the taps' mean timing.
     latch = np.mean([value for direction in timing.values() for value in direction.values()])
-    count_shift = counter_sense_delay(waves, vdd, period, SETTLE) + latch
+    count_shift = counter_sense_delay(waves, vdd, period, SETTLE, quiet_until) + latch
 
     parameters = {"period": period, "ring_zero": zero, "node_rise": rise, "node_fall": fall,
                   "count_shift": count_shift, **shifts}
@@ -403,9 +463,35 @@ def block_parameters(env, code, counter_path=True):
         taus = [*tdc.strobe_delays(waves, "tclk_s", "tclk_sb", vdd, period),
                 *tdc.strobe_delays(waves, "tclk_p", "tclk_pb", vdd, period)]
         parameters["tau"] = float(np.mean(taus)) * period / STEPS
-        parameters["start_latency"] = tdc.latency(waves, "tclk_s", vdd, START_EDGE)
-        parameters["stop_latency"] = tdc.latency(waves, "tclk_p", vdd, STOP_EDGE)
+        for half in HALVES:
+            parameters[f"{half}_latency"] = float(np.mean(strobe_words(waves, half, strobes, spacing, zero,
+                                                                       period, vdd)[2]))
         parameters["word_delay"] = parameters["tau"] + WORD_ALLOWANCE * 1e-12
+    parameters = {name: np.asarray(value) * 1e12 for name, value in parameters.items()}
 
-    extra = {"level": level, "sense_level": sense_level, "slopes": slopes, "timing": timing}
-    return {name: np.asarray(value) * 1e12 for name, value in parameters.items()}, extra
+    # map and brackets, from each half's strobe record
+    found_brackets, offsets, ties = {}, {}, {}
+    for half in HALVES:
+        phases, words, _ = strobe_words(waves, half, strobes, spacing, zero, period, vdd)
+        record = os.path.join(env["folder"], f"{half}_strobes.txt")
+        bank.write_record(record, phases * 1e12, words, period * 1e12, f"{half} half, stepped strobes")
+        record_period, phases, words = bank.read_record(record)
+        found_brackets[half] = bank.brackets(phases, words, record_period)
+        rise_at = (parameters["node_rise"] + parameters[f"{half}_rise_shift"]) % record_period
+        fall_at = (parameters["node_fall"] + parameters[f"{half}_fall_shift"]) % record_period
+        np.savetxt(os.path.join(env["folder"], f"{half}_comparators.txt"), np.column_stack([rise_at, fall_at]),
+                   fmt="%.4f", header="rise_ps fall_ps, latch run")
+
+        # The latch run's latches stand apart from the bank's, so the bank's
+        # own strobes set where the half decides as a whole.
+        offsets[half] = bank.common_offset(found_brackets[half], rise_at, fall_at, record_period)
+        for direction in ("rise", "fall"):
+            parameters[f"{half}_{direction}_shift"] = parameters[f"{half}_{direction}_shift"] + offsets[half]
+        parameters[f"{half}_map"], ties[half] = bank.identify(
+            found_brackets[half], (rise_at + offsets[half]) % record_period, (fall_at + offsets[half]) % record_period,
+            record_period)
+
+    extra = {"level": level, "sense_level": sense_level, "slopes": slopes, "timing": timing,
+             "brackets": found_brackets, "strobe_spacing": spacing, "strobe_offsets": offsets,
+             "map_ties": ties}
+    return parameters, extra

@@ -46,6 +46,8 @@ def ideal_parameters(tau_c_lsb=5.0, tau_lsb=12.5):
     }
     for key in search.LISTS[2:]:
         parameters[key] = [0.0] * 15
+    for key in ("start_map", "stop_map"):
+        parameters[key] = list(range(15))
     return parameters
 
 
