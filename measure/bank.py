@@ -158,11 +158,16 @@ def common_offset(found, rise, fall, period, steps=3000):
     return float((trials[first] + trials[last]) / 2)
 
 
-def identify(found, rise, fall, period):
-    """The map entry of each word bit, the comparator node and sense whose
-    decision instants (rise, fall, ring phases) lie nearest the bit's two
-    brackets, and how many bits two entries fit alike. A tie goes to the
-    designed entry, else to the entry nearest the brackets' middles."""
+def identify(found, rise, fall, period, tolerance=1.0):
+    """The map entry of each word bit, and how many bits two entries fit
+    alike. A bit keeps its designed entry while that entry's decision
+    instants (rise, fall, ring phases) lie within tolerance LSB, all told,
+    of the bit's two brackets. Otherwise it takes the entry that lies
+    nearest them, and of two that fit alike the one nearest the brackets'
+    middles. The brackets are 1 to 4 LSB wide and the latch run places a
+    comparator up to 0.7 LSB from where the bank's own decides, so a slip
+    between taps 1 LSB apart is not told from that error; a pivot bit or
+    own and partner exchanged moves a bit by many LSB."""
     tap_map, ties = [], 0
     for bit, (up, down) in enumerate(found):
         scores, spreads = [], []
@@ -174,7 +179,7 @@ def identify(found, rise, fall, period):
         scores = np.array(scores)
         tied = np.nonzero(scores - scores.min() < 1e-9 * period)[0]
         ties += len(tied) > 1
-        if bit in tied:
+        if bit in tied or scores[bit] <= tolerance * period / STEPS:
             tap_map.append(bit)
         else:
             tap_map.append(int(tied[np.argmin(np.array(spreads)[tied])]))

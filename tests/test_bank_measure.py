@@ -96,6 +96,15 @@ class Map(unittest.TestCase):
         np.testing.assert_array_equal(tap_map, wired)
 
 
+    def test_a_tap_a_little_off_keeps_its_designed_bit(self):
+        rise, fall = comparators()
+        real_rise = rise.copy()
+        real_rise[11] = (real_rise[11] - 0.9 * LSB) % PERIOD
+        period, phases, words = self.read(*strobed(real_rise, fall, bank.identity_map()))
+        found = bank.brackets(phases, words, period)
+        np.testing.assert_array_equal(bank.identify(found, rise, fall, period)[0], bank.identity_map())
+
+
 class Instants(unittest.TestCase):
 
     def test_an_instant_inside_its_bracket_is_not_apart(self):
