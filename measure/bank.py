@@ -18,13 +18,14 @@ UNDECIDED = (0.2, 0.8)
 
 # ---------------------------------------------------------------- strobe plan
 def strobe_step(period, shortest):
-    """Phase step of successive strobes, in LSB. It is the smallest whole
-    number of LSB whose residues over 15 strobes cover every residue mod 15,
-    so each 1 LSB gap of the period, or the gap half a period from it,
-    holds one strobe, and whose time is at least the shortest cycle."""
-    step = 1
-    while gcd(step, TAPS) != 1 or step * period / STEPS < shortest:
-        step += 1
+    """Phase step of successive strobes, in LSB, whose time is at least the
+    shortest cycle. It is even and half of it shares no factor with 15, so
+    15 strobes fall one on each even LSB of the period: every 1 LSB gap, or
+    the gap half a period from it, holds one strobe, and every bracket is
+    2 LSB wide."""
+    step = 2
+    while gcd(step // 2, TAPS) != 1 or step * period / STEPS < shortest:
+        step += 2
     return step
 
 
@@ -164,7 +165,7 @@ def identify(found, rise, fall, period, tolerance=1.0):
     instants (rise, fall, ring phases) lie within tolerance LSB, all told,
     of the bit's two brackets. Otherwise it takes the entry that lies
     nearest them, and of two that fit alike the one nearest the brackets'
-    middles. The brackets are 1 to 4 LSB wide and the latch run places a
+    middles. The brackets are 2 LSB wide and the latch run places a
     comparator up to 0.7 LSB from where the bank's own decides, so a slip
     between taps 1 LSB apart is not told from that error; a pivot bit or
     own and partner exchanged moves a bit by many LSB."""

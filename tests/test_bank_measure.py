@@ -44,7 +44,7 @@ class Plan(unittest.TestCase):
         for period in (290.0, 436.0, 674.0, 690.0):
             step = bank.strobe_step(period, 360.0)
             self.assertGreaterEqual(step * period / 30, 360.0)
-            self.assertEqual(sorted({(step * index) % 15 for index in range(15)}), list(range(15)))
+            self.assertEqual(sorted((step * index) % 30 for index in range(15)), list(range(0, 30, 2)))
 
     def test_edges_are_evenly_spaced(self):
         edges, spacing = bank.strobe_edges(4.5e-9, 436e-12, 0.36e-9)
