@@ -441,3 +441,82 @@ extra-gate fault reruns all of them, two at a time, for 23.6 minutes.
 Not mended in this release: the model's two block runs (6 ns of the ring
 with the open bank, 24 latch periods) would have to fall under a minute,
 or the tap-load fault move to a shorter row.
+
+45. Bank replay slower than the ring it stands for
+=================================================
+
+To give the stepped strobes a cheaper run than the ring, a trial deck
+outside the project's runs drove the real sample_bank from PWL sources that
+repeated one recorded period of the 15 nodes (slow_cold, sample 2, 5 ps
+points), with 11 strobes in 10 ns. It took 318 s with both halves and
+146 s with one half, against 71 s for 6 ns of the whole ring with both
+halves open. The sources' 5 ps breakpoints hold the time step down
+everywhere, and the strobed latches add their own edges. The strobes now
+run in the ring run itself, after the sense crossings are taken.
+
+46. Decision level read before the run had 5 ns
+================================================
+
+The ring run reads n_r0_s0 and vref at 4.4 ns to learn the period before
+it places the strobes, and the ccro bench's decision-level measure, which
+wants the last 5 ns of vref, refused it (``model_typical_try1``, folder
+since cleared). That read
+now takes the mean of vref after the ring has settled, as the tdc bench
+does.
+
+47. Latch run places the bank's decisions about 2 LSB late
+==========================================================
+
+With the comparator instants of the latch run as they were, word bit 3
+fitted two other taps equally well (``model_typical_try2``, folder since
+cleared). The strobes'
+brackets showed that both halves of the bank decide for strobes 1.8 LSB
+earlier than the 30 latches on ramps predict (typical, nominal devices). A
+median of the bracket middles, the first correction tried, lies up to
+1 LSB off on the regular 2 LSB strobe grid: it gave −2.0 LSB and put word
+bits 2, 5 and 10 on the wrong taps (``model_typical_try3_keep``). Each half
+is now moved by the offset that puts the most of its designed decision
+instants inside their brackets, the middle of the longest such span. On
+the same records it gives −1.82 LSB, the designed map and every instant
+inside its bracket. The likely cause is that the ramps come from 100 ohm
+sources and a 50 ps clock ramp, while the bank's sense nets are driven by
+minimum half gates that the latch kicks back on, and its clock comes
+through the pulse generator's driver.
+
+48. Pulse generator clock does not swing on 140 ps pulses
+=========================================================
+
+With strobes every 0.38 ns and the input high for half of it, tclk_s
+peaked at 0.38 V at slow_cold and the run found no strobe
+(``model_slow_cold_try3``, folder since cleared). The input is now high
+for 45 % of a longer cycle (entry 49), 0.19 ns at fast_cold and 0.43 ns at
+slow_cold.
+
+49. Latches decide by turns on strobes 0.49 ns apart
+====================================================
+
+With strobes every 0.49 ns at slow_cold (clk low for 0.22 ns), word bit 3
+of the start half alternated from one strobe to the next after 7.7 ns,
+whatever its node did, and the run refused it for rising twice over the
+period (``model_slow_cold_try6``, folder since cleared). The drains of a
+latch recharge through minimum pmos devices, which at ss and −40 °C do not
+finish in 0.22 ns. Each strobe cycle now lasts at least 1.4 ring periods
+(0.97 ns at slow_cold, 0.64 ns at typical) with the input high for 45 %
+of it, and no bit flips more than twice at any corner
+(``model_slow_cold_try7``, ``model_slow_hot_try7``).
+
+50. A tap 0.65 LSB off its bracket taken for its neighbour
+==========================================================
+
+At slow_cold, nominal devices, word bit 11 of both halves rises between
+the strobes at 23.05 and 25.57 LSB, while the latch run, moved by the
+half's offset, places its comparator's decision at 26.22 LSB. Node
+r0_s4 inverted fitted both of the bit's brackets, and the map put bit 11
+there, 1 LSB from its designed tap (``model_slow_cold_try7``). That run's
+strobes stepped 13 LSB at a time and left brackets 1 to 4 LSB wide. The
+step is now an even number of LSB whose half shares no factor with 15, so
+the 15 strobes fall on every even LSB and every bracket is 2 LSB wide.
+Even so a bracket cannot tell taps 1 LSB apart, so a bit now keeps its
+designed tap while its instants lie within 1 LSB of its brackets, and that
+distance is printed (strobe_bracket_miss_lsb). A pivot bit or an own and
+partner exchange moves a bit by many LSB and is still found.

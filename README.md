@@ -331,17 +331,82 @@ counter sampler sees it 2 to 3.5 LSB later (count_shift), sample A at the
 strobe and sample B τ after it.
 
 The model bench (`benches/model.py`) makes its parameters at the run's
-corner and sample from two block runs. The first runs the drawn CCRO for
-6 ns with both bank halves open and their clocks low, the counter path at
-the committed code and a spare strobe path. It gives T, the node edges,
-each comparator's sense-net crossings, τc, τ and the strobe latencies. The
-second runs 30 latches on swapping sense nets with the ring's slopes, and
-finds by successive approximation where each decides against its clk edge
-in each direction. The model then converts 65,536 random intervals across
-0.5 to 1.5 ns (seed 1) with the start strobe held in the middle of a bin,
-and again with the stop strobe held. DNL and INL come from the 30-bin
-phase histogram of the half that moves, over whole periods of codes.
+corner and sample from two block runs. The first runs the drawn CCRO with
+the real `sample_bank` on its nodes, both halves' windows held open and
+their clocks driven by the pulse generator and τ chains, and the counter
+path at the committed code. Before any strobe it gives T, the node edges
+and each comparator's sense-net crossings. Once T is known, start and
+stop are pulsed together 15 times, each strobe an even number of LSB
+further round the period than the last, so that one strobe falls on every
+even LSB and every 1 LSB gap, or the gap half a period from it, holds one. The strobes are at least 1.4
+periods apart, because a latch needs that rest at slow_cold ("ridtdc design
+failures", entry 49). Each half's words then bracket every word bit's rise
+and fall to 2 LSB, and the same strobes give τc, τ and the strobe
+latencies. The second run drives 30 latches with swapping ramps at the
+sense nets' level and slopes, and finds by successive approximation where
+each decides against its clock crossing mid-rail.
 
+A comparator's decision instant is its sense crossing plus its latch
+timing, and each half is moved as a whole by the offset that puts the most
+of its designed bits' instants inside their brackets (−1.1 to −2.3 LSB, the
+bank deciding earlier than the ramps predict, entry 47). Each word bit
+keeps its designed tap while its instants lie within 1 LSB of its
+brackets, and otherwise takes the comparator and sense (own or inverted)
+that fits them (entry 50). The model builds both words through that map,
+so a wiring slip in the bank reaches its codes. It then converts 65,536
+random intervals across 0.5 to 1.5 ns (seed 1) with the start strobe held
+in the middle of a bin, and again with the stop strobe held. DNL and INL
+come from the 30-bin phase histogram of the half that moves, over whole
+periods of codes. code_errors counts the conversions more than 2 LSB from
+the interval over the LSB, which that histogram cannot see. The model
+writes where its own word function makes each bit flip, swept over one
+period, and decision_instants_lsb is the largest distance of those
+instants from the block run's own and from outside their brackets.
+
+The figures of this bench at nominal devices are listed below, each made
+by `signoff sim signoff/ridtdc.toml model --corner X --samples 0 -j 1`
+into `build/runs/RUN`. Only the slow_cold run has the committed strobe
+plan. The typical and slow_hot runs stepped the strobes 13 LSB at a time
+(brackets 1 to 4 LSB), and the fast_cold run took strobes 0.43 ns apart
+and a map with no 1 LSB tolerance; in each of those three every bit kept
+its designed tap and lay inside its brackets. No mismatch sample was run.
+
+| Corner | Run | DNL | INL | Code errors | Offset | Bits off design | decision_instants | Block runs |
+|---|---|---|---|---|---|---|---|---|
+| typical | model_typical_final | 0.068 LSB | 0.136 LSB | 0 | −1.54 LSB | 0 | 0.000 LSB | 254 s |
+| slow_hot | model_slow_hot_try7 | 0.078 LSB | 0.108 LSB | 0 | −1.85 LSB | 0 | 0.000 LSB | 295 s |
+| slow_cold | model_slow_cold_final | 1.154 LSB | 1.974 LSB | 2997 | −2.20 LSB | 3 a half | 0.980 LSB | 288 s |
+| fast_cold | model_fast_cold_try5 | 0.051 LSB | 0.072 LSB | 0 | −1.15 LSB | 0 | 0.001 LSB | 264 s |
+
+At slow_cold, with nominal devices, the bank decides the falls of word
+bits 0, 1, 9 and 12 about 1 LSB earlier than their rises place them, a
+rise-to-fall spread that the latch run on ramps does not show (0.009 LSB).
+Those bits lie 1.0 to 1.1 LSB outside their brackets, so the map puts them
+on the neighbouring entry that fits (1:24, 9:27 and 12:15 in both halves),
+and 2,997 of 131,072 conversions come more than 2 LSB from their interval.
+That is finding D1 seen from the bank's own strobes, and the
+decision_instants and code_errors rows stand in `signoff/pending` until
+the tap comparator is mended. The block runs took 254 to 295 s a run with
+two or three other simulations on the machine, against a budget of 90 s.
+The two runs that they replace took 71 s and 87 s at slow_cold, sample 2,
+on a copy of the previous commit under the same load. The strobes need
+1.47 ring periods each, and the ring run with both halves of the bank
+costs about 12 s a nanosecond.
+
+The planted fault `tests/faults/bank_word_slip.patch` makes the tap
+comparators of n_r0_s0 and n_r0_s1 drive each other's word bit in both
+halves. Applied to a copy of the project and run at typical with nominal
+devices (`fault_word_slip_typical_final` in that copy), it put word bits
+0 and 1 of both halves on each other's taps, and 122,990 of 131,072 model
+conversions came more than 2 LSB from their interval (DNL 1.461 LSB), so
+the code_errors row is its target. The model rows all share the dnl row's
+16 runs, so none is cheaper than another for a fault. The planted
+extra-gate fault loads n_r0_s0 and drives its comparators' own nets
+harder, and the model now takes those comparators' instants from the bank
+itself, so no model row is expected to see it, and it stays a listed miss
+on the dnl row.
+
+The earlier figures below are of the bench before the bank was bound.
 `signoff sim signoff/ridtdc.toml model --corner X --samples 4` gave the
 worst of the four mismatch samples below.
 
