@@ -19,7 +19,7 @@ RING_NODES = ccro.NODES
 # every sense net follows its nodes at every edge, and their clocks come
 # from the pulse generator. The counter path runs at the trim code. Once the
 # ring has settled and the period is known, start and stop are pulsed
-# together 15 times, each strobe a whole number of LSB further round the
+# together 15 times, each strobe an even number of LSB further round the
 # period than the last, and the words show which comparator drives each
 # word bit. Sense crossings are taken before the first strobe, away from
 # the latches' kickback. A latch needs a rest between strobes that grows

@@ -403,7 +403,7 @@ the code_errors row is its target. The model rows all share the dnl row's
 16 runs, so none is cheaper than another for a fault. The planted
 extra-gate fault loads n_r0_s0 and drives its comparators' own nets
 harder, and the model now takes those comparators' instants from the bank
-itself, so no model row is expected to see it, and it stays a listed miss
+itself, so no model row is expected to see it (this was not run), and it stays a listed miss
 on the dnl row.
 
 The earlier figures below are of the bench before the bank was bound.
