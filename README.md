@@ -365,28 +365,29 @@ instants from the block run's own and from outside their brackets.
 
 The figures of this bench at nominal devices are listed below, each made
 by `signoff sim signoff/ridtdc.toml model --corner X --samples 0 -j 1`
-into `build/runs/RUN`. Only the slow_cold run has the committed strobe
-plan. The typical and slow_hot runs stepped the strobes 13 LSB at a time
-(brackets 1 to 4 LSB), and the fast_cold run took strobes 0.43 ns apart
-and a map with no 1 LSB tolerance; in each of those three every bit kept
-its designed tap and lay inside its brackets. No mismatch sample was run.
+into `build/runs/RUN`. The slow_cold and fast_cold runs have the committed
+strobe plan. The typical and slow_hot runs stepped the strobes 13 LSB at a
+time (brackets 1 to 4 LSB) and had no 1 LSB tolerance on the map; in both
+every bit kept its designed tap and lay inside its brackets. No mismatch
+sample was run.
 
 | Corner | Run | DNL | INL | Code errors | Offset | Bits off design | decision_instants | Block runs |
 |---|---|---|---|---|---|---|---|---|
 | typical | model_typical_final | 0.068 LSB | 0.136 LSB | 0 | −1.54 LSB | 0 | 0.000 LSB | 254 s |
 | slow_hot | model_slow_hot_try7 | 0.078 LSB | 0.108 LSB | 0 | −1.85 LSB | 0 | 0.000 LSB | 295 s |
 | slow_cold | model_slow_cold_final | 1.154 LSB | 1.974 LSB | 2997 | −2.20 LSB | 3 a half | 0.980 LSB | 288 s |
-| fast_cold | model_fast_cold_try5 | 0.051 LSB | 0.072 LSB | 0 | −1.15 LSB | 0 | 0.001 LSB | 264 s |
+| fast_cold | model_fast_cold_final | 0.057 LSB | 0.063 LSB | 0 | −1.09 LSB | 0 | 0.088 LSB | 248 s |
 
 At slow_cold, with nominal devices, the bank decides the falls of word
 bits 0, 1, 9 and 12 about 1 LSB earlier than their rises place them, a
 rise-to-fall spread that the latch run on ramps does not show (0.009 LSB).
-Those bits lie 1.0 to 1.1 LSB outside their brackets, so the map puts them
-on the neighbouring entry that fits (1:24, 9:27 and 12:15 in both halves),
-and 2,997 of 131,072 conversions come more than 2 LSB from their interval.
-That is finding D1 seen from the bank's own strobes, and the
+Bits 1, 9 and 12 lie 1.0 to 1.1 LSB outside their brackets, so the map
+puts them on the neighbouring entry that fits (1:24, 9:27 and 12:15 in
+both halves), and bit 0, 0.98 LSB outside, keeps its tap. 2,997 of
+131,072 conversions come more than 2 LSB from their interval. It is most
+likely finding D1 seen from the bank's own strobes, and the
 decision_instants and code_errors rows stand in `signoff/pending` until
-the tap comparator is mended. The block runs took 254 to 295 s a run with
+the tap comparator is mended. The block runs took 248 to 295 s a run with
 two or three other simulations on the machine, against a budget of 90 s.
 The two runs that they replace took 71 s and 87 s at slow_cold, sample 2,
 on a copy of the previous commit under the same load. The strobes need
