@@ -47,9 +47,9 @@ def density_run(program, folder, parameters, held, intervals, instants=False):
 
 # ---------------------------------------------------------------- decision instants
 def instant_errors(parameters, extra, placed):
-    """For each half, the largest distance of the model's instants from the
-    block run's own, and of the block run's own from the brackets its
-    strobes left, in ps."""
+    """Over both halves, the largest distance of the model's instants from
+    the block run's own or from outside their brackets, and of the block
+    run's own from outside the brackets, in ps."""
     period = parameters["period"]
     model_worst, bracket_worst = [], []
     for half in model_blocks.HALVES:
