@@ -365,16 +365,13 @@ instants from the block run's own and from outside their brackets.
 
 The figures of this bench at nominal devices are listed below, each made
 by `signoff sim signoff/ridtdc.toml model --corner X --samples 0 -j 1`
-into `build/runs/RUN`. The slow_cold and fast_cold runs have the committed
-strobe plan. The typical and slow_hot runs stepped the strobes 13 LSB at a
-time (brackets 1 to 4 LSB) and had no 1 LSB tolerance on the map; in both
-every bit kept its designed tap and lay inside its brackets. No mismatch
+into `build/runs/RUN`, each with the committed strobe plan. No mismatch
 sample was run.
 
 | Corner | Run | DNL | INL | Code errors | Offset | Bits off design | decision_instants | Block runs |
 |---|---|---|---|---|---|---|---|---|
-| typical | model_typical_final | 0.068 LSB | 0.136 LSB | 0 | −1.54 LSB | 0 | 0.000 LSB | 254 s |
-| slow_hot | model_slow_hot_try7 | 0.078 LSB | 0.108 LSB | 0 | −1.85 LSB | 0 | 0.000 LSB | 295 s |
+| typical | model_typical_committed | 0.063 LSB | 0.142 LSB | 0 | −1.62 LSB | 0 | 0.000 LSB | 234 s |
+| slow_hot | model_slow_hot_committed | 0.184 LSB | 0.122 LSB | 0 | −1.95 LSB | 0 | 0.000 LSB | 263 s |
 | slow_cold | model_slow_cold_final | 1.154 LSB | 1.974 LSB | 2997 | −2.20 LSB | 3 a half | 0.980 LSB | 288 s |
 | fast_cold | model_fast_cold_final | 0.057 LSB | 0.063 LSB | 0 | −1.09 LSB | 0 | 0.088 LSB | 248 s |
 
@@ -387,7 +384,7 @@ both halves), and bit 0, 0.98 LSB outside, keeps its tap. 2,997 of
 131,072 conversions come more than 2 LSB from their interval. It is most
 likely finding D1 seen from the bank's own strobes, and the
 decision_instants and code_errors rows stand in `signoff/pending` until
-the tap comparator is mended. The block runs took 248 to 295 s a run with
+the tap comparator is mended. The block runs took 234 to 288 s a run with
 two or three other simulations on the machine, against a budget of 90 s.
 The two runs that they replace took 71 s and 87 s at slow_cold, sample 2,
 on a copy of the previous commit under the same load. The strobes need
