@@ -7,11 +7,16 @@
 * output is parked high, the win nmos at the foot of the stack is off, and
 * d only moves charge between its own devices and the parked sense net,
 * never onto the CCRO node.
+*
+* xin_pw is always on. While the window is open it pulls against the stack,
+* so the sense nets cross high enough for the latch's nmos input pair to be
+* well on at ss and -40 C. A half gate with d high then holds sense a little
+* above ground and draws a small current until win falls.
 .subckt sampler_half_gate d win sense vdda vssa
 xin_pd   sense   d       vdda    vdda sg13_lv_pmos w=0.15u l=0.13u  $ minimum, four halves on a node stay under 1.5 fF
-xin_pw   sense   win     vdda    vdda sg13_lv_pmos w=0.15u l=0.13u  $ only parks sense
+xin_pw   sense   vssa    vdda    vdda sg13_lv_pmos w=0.15u l=0.45u  $ long, sets the crossing and the open-window current
 xin_nd   sense   d       stack   vssa sg13_lv_nmos w=0.15u l=0.13u  $ minimum, four halves on a node stay under 1.5 fF
-xin_nw   stack   win     vssa    vssa sg13_lv_nmos w=0.15u l=0.3u   $ long foot slows the fall, so the sense nets cross above mid-rail
+xin_nw   stack   win     vssa    vssa sg13_lv_nmos w=0.15u l=0.13u  $ short, so the falling net keeps its slope
 .ends sampler_half_gate
 
 * Both sense nets of a tap comparator are driven by two half gates, so they
@@ -29,9 +34,9 @@ xhalf2   d       win     sense   vdda vssa sampler_half_gate
 * alike with win low.
 .subckt sampler_input d vdda vssa
 xin_pd   parked  d       vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u
-xin_pw   parked  vssa    vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u
+xin_pw   parked  vssa    vdda    vdda sg13_lv_pmos w=0.6u  l=0.45u
 xin_nd   parked  d       stack   vssa sg13_lv_nmos w=0.6u  l=0.13u
-xin_nw   stack   vssa    vssa    vssa sg13_lv_nmos w=0.6u  l=0.3u
+xin_nw   stack   vssa    vssa    vssa sg13_lv_nmos w=0.6u  l=0.13u
 .ends sampler_input
 
 * ---------------------------------------------------------------- decision level
@@ -107,12 +112,12 @@ xlatch   sense_a sense_b clk     q       vdda vssa sampler_latch
 * ---------------------------------------------------------------- strobe load
 * The gates that tap units and counter samplers put on win and clk, for
 * benches that stand part of a bank half in with one instance. The widths
-* follow the half gates, the complementary copy and sampler_latch. With no
-* counter sampler a minimum device stands in for xwin_n.
+* follow the half gates, the complementary copy and sampler_latch. Only the
+* counter samplers' xcp_pw puts a pmos on win. A minimum device stands in
+* for a group that the parameters leave empty.
 .subckt sampler_strobe_load win clk vdda vssa taps=1 counters=0
-xwin_p   vdda    win     vdda    vdda sg13_lv_pmos w={taps*0.6u + counters*0.6u}  l=0.13u
-xwin_f   vssa    win     vssa    vssa sg13_lv_nmos w={taps*0.6u + counters*0.3u}  l=0.3u
-xwin_n   vssa    win     vssa    vssa sg13_lv_nmos w={max(counters*0.6u, 0.15u)}  l=0.13u
-xclk_n   vssa    clk     vssa    vssa sg13_lv_nmos w={(taps + counters)*3.0u}     l=0.13u
-xclk_p   vdda    clk     vdda    vdda sg13_lv_pmos w={(taps + counters)*1.5u}     l=0.13u
+xwin_p   vdda    win     vdda    vdda sg13_lv_pmos w={max(counters*0.3u, 0.15u)}              l=0.13u
+xwin_n   vssa    win     vssa    vssa sg13_lv_nmos w={max(taps*0.6u + counters*0.9u, 0.15u)} l=0.13u
+xclk_n   vssa    clk     vssa    vssa sg13_lv_nmos w={(taps + counters)*3.0u}                 l=0.13u
+xclk_p   vdda    clk     vdda    vdda sg13_lv_pmos w={(taps + counters)*1.5u}                 l=0.13u
 .ends sampler_strobe_load

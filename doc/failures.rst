@@ -441,3 +441,136 @@ extra-gate fault reruns all of them, two at a time, for 23.6 minutes.
 Not mended in this release: the model's two block runs (6 ns of the ring
 with the open bank, 24 latch periods) would have to fall under a minute,
 or the tap-load fault move to a shorter row.
+
+39. Tap comparator starved at the slow corners
+==============================================
+
+A small deck of nominal devices with ideal node ramps 4.25 LSB long (the
+tap's own gate, its two partner half gates, the sense wires and one
+sampler_latch, clk bisected to the decision instant, kept in build/op and
+not committed) showed the operating point. At slow_cold the sense nets
+crossed at 0.59 V and the latch decided with its clk edge 66 ps before the
+crossing. At the crossing the input pair had 0.05 V above its threshold of
+0.53 V, so the latch did not compare the crossing. It followed the net
+that was high at its clk edge until that net swung away, which left that
+side's drain floating near 0.3 V. The outputs then rested at 0.56 and 0.81
+V with the cross-coupled nmos 0.02 V above threshold (1.2 uA) and the pmos
+0.35 V below it, and never parted by 200 mV within 2 ns. At slow_hot the
+crossing was 0.59 to 0.61 V with about 0.1 V of overdrive, and the outputs
+parted with a time constant of 96 ps, against 50 ps at typical.
+
+The crossing is set by the ratio of the rising net's pmos to the falling
+net's stack, and the devices on d are fixed by the node load. A longer
+foot alone (entry 40) ran out near 0.72 V at slow_cold. The win-side pmos
+xin_pw of each half gate now has its gate on vssa, so it still parks sense
+while win is low and, while the window is open, pulls against the stack
+(0.15/0.45 um), with a foot of 0.15/0.13 um. The same deck then gives a
+crossing of 0.81 V at slow_cold, 0.25 V of overdrive at the crossing, and
+the clk edge 54 ps before it. A half gate with d high holds sense at 60 to
+100 mV and draws 6 to 20 uA over the corners while its window is open. The
+model bench (``signoff sim signoff/ridtdc.toml model --corner X --samples
+4``, runs ``build/runs/c1_model_*``) gave:
+
+========== ============= ============= ============== ============== ==============
+Corner     Sense         Latch spread, DNL            INL            count_shift
+           crossing      rms
+========== ============= ============= ============== ============== ==============
+typical    0.838-0.843 V 1.97-2.21 ps  0.092-0.309    0.175-0.405    1.57-1.68
+slow_hot   0.727-0.732 V 2.99-3.76 ps  0.260-0.556    0.405-0.627    3.03-3.16
+slow_cold  0.817-0.823 V 1.37-3.71 ps  0.201-0.568    0.214-0.353    3.06-3.35
+fast_cold  0.917-0.922 V 1.34-1.66 ps  0.094-0.195    0.126-0.296    0.30-0.32
+========== ============= ============= ============== ============== ==============
+
+DNL, INL and count_shift are in LSB. Before the change count_shift was
+2.10 to 2.18 LSB at typical, 3.45 to 3.58 at slow_hot, 3.22 to 3.50 at
+slow_cold and 0.59 to 0.61 at fast_cold. The counter samplers take the
+same half gates in their sampler_gate.
+
+The sampler bench (``signoff sim signoff/ridtdc.toml sampler --corner X
+--samples 8``, runs ``build/runs/c1_sampler_ty_fc`` and
+``build/runs/c1_sampler_sh_sc``) gave the figures below. At slow_hot
+sample 4 the bench's strobe placement alternated by 4.4 ps on the crossing
+of d and found no bracket within 32 strobes, so that sample has no figure.
+
+========== ================ ============== ============= ============
+Corner     Shift, 8 samples Clock to q     Input load    Bank power
+========== ================ ============== ============= ============
+typical    0.003-0.281 LSB  104.5-108.2 ps 1.43-1.48 fF  259-289 uW
+slow_hot   0.000-0.293 LSB  171.3-178.0 ps 1.38-1.42 fF  193-220 uW
+slow_cold  0.099-0.317 LSB  189.6-203.2 ps 1.39-1.43 fF  162-174 uW
+fast_cold  0.002-0.282 LSB  68.5-70.5 ps   1.48-1.53 fF  324-363 uW
+========== ================ ============== ============= ============
+
+The ccro bench at slow_hot, nominal devices (``signoff sim
+signoff/ridtdc.toml ccro --corner slow_hot --samples 0``, run
+``build/runs/c1_ccro_sh``), gave an LSB of 22.986 ps, against 23.005 ps
+for the previous commit (the same command in an export of it,
+``build/base_root/build/runs/base_ccro_sh``).
+
+On the operating-point deck, the own net of a window that opens with d
+high comes within 50 mV of its level 71, 112, 112 and 53 ps after win at
+typical, slow_hot, slow_cold and fast_cold, against 92, 154, 121 and 64 ps
+before.
+
+The slow_cold latch spread came down from 7.8 to 10.6 ps to within twice
+typical's, but the dnl row still misses at both slow corners (entry 42).
+
+40. Longer foot ran out of crossing
+===================================
+
+The first attempt lengthened the half gates' foot (xin_nw, w=0.15 um) on
+the deck of entry 39. At slow_cold lengths of 0.3, 1.0, 1.5 and 2.0 um
+gave crossings of 0.59, 0.72, 0.74 and 0.73 V, while the falling own net's
+slope there dropped from 14.2 to 7.4, 5.7 and 5.0 V/ns. At fast_cold 1.0
+um already gave 0.83 to 0.89 V. The falling net barely leaves vdda before
+the rising one reaches it, so the crossing stops rising, and the net whose
+slope sets the decision gets slower. A narrower latch input pair (0.5 um)
+to lighten the nets raised the partner slope by only 6 to 13 %. The foot
+was kept short and the pull-up strengthened instead (entry 39).
+
+41. Wider win-side devices did not help
+=======================================
+
+With xin_pw at 0.3/0.6 um and the foot at 0.6/0.13 um, so that the minimum
+foot no longer shares the stack's mismatch with xin_nd, the model bench's
+script, run outside signoff with the same slow_cold seeds, gave a DNL of
+0.336 against 0.568 LSB in sample 2 and 0.510 against 0.429 LSB in sample
+3. The larger drains slow the sense nets (partner slope 10.5 against 13.1
+V/ns on the deck of entry 39), which gives back what the smaller mismatch
+gains, and the half gates draw more current. Not kept.
+
+42. DNL still above 0.5 LSB at the slow corners
+===============================================
+
+With the crossing raised (entry 39) the dnl row reads up to 0.556 LSB at
+slow_hot and 0.568 LSB at slow_cold over four samples. The model bench's
+script was run outside signoff with the kit's mismatch switched off
+(``mm_ok=0``) on every device outside one group, on the seeds of the worst
+samples (build/decomp). The spreads below are over the 30 comparators of
+the model's parameters, rise-minus-fall and the mean of rise and fall, in
+LSB.
+
+============ ========== ============ ============== ==========
+Run          Group      Rise − fall  Mean of rise   DNL
+                                     and fall
+============ ========== ============ ============== ==========
+slow_cold 2  half gates 0.107        0.040          0.181
+slow_cold 2  ring       0.055        0.042          0.087
+slow_cold 2  latch      0.105        0.081          0.192
+slow_hot 1   half gates 0.115        0.047          0.325
+slow_hot 1   ring       0.039        0.031          0.190
+slow_hot 1   latch      0.127        0.123          0.429
+============ ========== ============ ============== ==========
+
+The ring's node-edge spacing error (0.07 to 0.12 LSB rms) is alike at
+every corner. What grows at slow_hot is the latch's own delay from the
+crossing to its decision, which is common to both directions of a
+comparator and so does not show in latch_rise_minus_fall_rms_ps. Over the
+whole runs (sample 1) that common spread is 0.063 LSB at typical and 0.138
+LSB at slow_hot, while the rise-minus-fall spread is 0.151 and 0.192 LSB.
+At the metastable point the latch's time constant is 96 ps at slow_hot and
+50 ps at typical on the deck of entry 39. A latch run alone at slow_hot
+sample 1 with an input pair of 2.0 um gave a rise-minus-fall spread of
+2.12 against 3.75 ps, with the sense-net slopes of the 1.0 um pair, but it
+loads the sense nets and was not carried through the other rows. A faster
+latch at slow_hot is the next step for the row.
