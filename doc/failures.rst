@@ -469,7 +469,8 @@ crossing of 0.81 V at slow_cold, 0.25 V of overdrive at the crossing, and
 the clk edge 54 ps before it. A half gate with d high holds sense at 60 to
 100 mV and draws 6 to 20 uA over the corners while its window is open. The
 model bench (``signoff sim signoff/ridtdc.toml model --corner X --samples
-4``, runs ``build/runs/c1_model_*``) gave:
+4``, runs ``build/runs/c1_model_ty``, ``c1_model_sh``, ``final_model_sc``
+and ``c1_model_fc``) gave:
 
 ========== ============= ============= ============== ============== ==============
 Corner     Sense         Latch spread, DNL            INL            count_shift
@@ -477,7 +478,7 @@ Corner     Sense         Latch spread, DNL            INL            count_shift
 ========== ============= ============= ============== ============== ==============
 typical    0.838-0.843 V 1.97-2.21 ps  0.092-0.309    0.175-0.405    1.57-1.68
 slow_hot   0.727-0.732 V 2.99-3.76 ps  0.260-0.556    0.405-0.627    3.03-3.16
-slow_cold  0.817-0.823 V 1.37-3.71 ps  0.201-0.568    0.214-0.353    3.06-3.35
+slow_cold  0.817-0.823 V 1.37-3.71 ps  0.210-0.582    0.215-0.274    3.06-3.35
 fast_cold  0.917-0.922 V 1.34-1.66 ps  0.094-0.195    0.126-0.296    0.30-0.32
 ========== ============= ============= ============== ============== ==============
 
@@ -534,21 +535,25 @@ was kept short and the pull-up strengthened instead (entry 39).
 With xin_pw at 0.3/0.6 um and the foot at 0.6/0.13 um, so that the minimum
 foot no longer shares the stack's mismatch with xin_nd, the model bench's
 script, run outside signoff with the same slow_cold seeds, gave a DNL of
-0.336 against 0.568 LSB in sample 2 and 0.510 against 0.429 LSB in sample
-3. The larger drains slow the sense nets (partner slope 10.5 against 13.1
-V/ns on the deck of entry 39), which gives back what the smaller mismatch
-gains, and the half gates draw more current. Not kept.
+0.336 LSB in sample 2 and 0.510 LSB in sample 3, against 0.355 and
+0.427 LSB for the circuit kept. The larger drains slow the sense nets
+(partner slope 10.5 against 13.1 V/ns on the deck of entry 39), which
+gives back what the smaller mismatch gains, and the half gates draw more
+current. Not kept.
 
 42. DNL still above 0.5 LSB at the slow corners
 ===============================================
 
 With the crossing raised (entry 39) the dnl row reads up to 0.556 LSB at
-slow_hot and 0.568 LSB at slow_cold over four samples. The model bench's
-script was run outside signoff with the kit's mismatch switched off
-(``mm_ok=0``) on every device outside one group, on the seeds of the worst
-samples (build/decomp). The spreads below are over the 30 comparators of
-the model's parameters, rise-minus-fall and the mean of rise and fall, in
-LSB.
+slow_hot and 0.582 LSB at slow_cold over four samples. The row also moves
+with the strobe timing: the first slow_cold run, made before
+sampler_strobe_load followed the new win devices, gave 0.568 LSB in sample
+2 against 0.355 LSB now, with the same comparator figures. The model
+bench's script was run outside signoff with the kit's mismatch switched
+off (``mm_ok=0``) on every device outside one group, at slow_cold seed 2
+and slow_hot seed 1 (build/decomp). The spreads below are over the 30
+comparators of the model's parameters, rise-minus-fall and the mean of
+rise and fall, in LSB.
 
 ============ ========== ============ ============== ==========
 Run          Group      Rise − fall  Mean of rise   DNL
@@ -569,8 +574,12 @@ comparator and so does not show in latch_rise_minus_fall_rms_ps. Over the
 whole runs (sample 1) that common spread is 0.063 LSB at typical and 0.138
 LSB at slow_hot, while the rise-minus-fall spread is 0.151 and 0.192 LSB.
 At the metastable point the latch's time constant is 96 ps at slow_hot and
-50 ps at typical on the deck of entry 39. A latch run alone at slow_hot
-sample 1 with an input pair of 2.0 um gave a rise-minus-fall spread of
-2.12 against 3.75 ps, with the sense-net slopes of the 1.0 um pair, but it
-loads the sense nets and was not carried through the other rows. A faster
-latch at slow_hot is the next step for the row.
+50 ps at typical on the deck of entry 39.
+
+The next step is a latch input pair of 2.0 um (xsa_ina, xsa_inb). The
+model bench's script, run outside signoff with it at slow_hot seeds 1 and
+2 (build/decomp/L1f_sh1_all and L1f_sh2_all), gave a DNL of 0.301 and
+0.216 LSB against 0.523 and 0.556 LSB, a latch spread of 1.83 and 1.54 ps
+against 3.75 and 2.99 ps, a sense crossing of 0.71 V and a count_shift of
+4.3 LSB against 3.1 LSB. It was not carried through the other corners, the
+sampler bench and the bank power, so it is not in the circuit.
