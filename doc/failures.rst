@@ -581,5 +581,7 @@ model bench's script, run outside signoff with it at slow_hot seeds 1 and
 2 (build/decomp/L1f_sh1_all and L1f_sh2_all), gave a DNL of 0.301 and
 0.216 LSB against 0.523 and 0.556 LSB, a latch spread of 1.83 and 1.54 ps
 against 3.75 and 2.99 ps, a sense crossing of 0.71 V and a count_shift of
-4.3 LSB against 3.1 LSB. It was not carried through the other corners, the
-sampler bench and the bank power, so it is not in the circuit.
+4.3 LSB against 3.1 LSB. At typical seeds 1 and 3 (L1f_ty1_all and
+L1f_ty3_all) it gave 0.113 and 0.304 LSB against 0.119 and 0.309 LSB. It
+was not carried through slow_cold, fast_cold, the sampler bench and the
+bank power, so it is not in the circuit.
