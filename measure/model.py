@@ -228,9 +228,13 @@ def read_instants(path):
 
 
 def code_errors(readings, intervals, lsb, limit=2.0):
-    """Conversions whose code lies more than limit LSB from the interval."""
+    """Conversions whose code, less the run's median offset, lies more than
+    limit LSB from the interval. The offset is the model's own constant,
+    which the agreement row judges against the transistors; what is left
+    are coherence and encoder errors."""
     codes = np.array([code for code, _ in readings], dtype=float)
-    return int(np.sum(np.abs(codes - np.asarray(intervals) / lsb) > limit))
+    errors = codes - np.asarray(intervals) / lsb
+    return int(np.sum(np.abs(errors - np.median(errors)) > limit))
 
 
 # ---------------------------------------------------------------- code density

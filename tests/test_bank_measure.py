@@ -173,6 +173,11 @@ class Parameters(unittest.TestCase):
         intervals = np.full(4, 70 * LSB)
         self.assertEqual(model.code_errors(readings, intervals, LSB), 2)
 
+    def test_a_constant_code_offset_is_not_an_error(self):
+        readings = [(72, True), (72, True), (71, True), (102, True), (72, True)]
+        intervals = np.full(5, 70.4 * LSB)
+        self.assertEqual(model.code_errors(readings, intervals, LSB), 1)
+
     def test_garbled_or_short_model_instants_are_refused(self):
         lines = [f"{half} {bit} {bit * 10.0:.4f} {bit * 10.0 + 200:.4f}" for half in ("start", "stop")
                  for bit in range(15)]
