@@ -84,14 +84,17 @@ def main():
         difference = parameters[f"{half}_rise_shift"] - parameters[f"{half}_fall_shift"]
         print(f"{half}_shift_difference_max_lsb = {model.worst(difference - np.mean(difference)) / lsb:.3f}")
 
+    changes = 0
     for half in model_blocks.HALVES:
         moved = [f"{bit}:{entry}" for bit, entry in enumerate(parameters[f"{half}_map"]) if entry != bit]
+        changes += len(moved)
         print(f"{half}_map_changes = {len(moved)}")
         if moved:
             print(f"# {half} word bits off the designed taps (bit:comparator, +15 inverted): {' '.join(moved)}")
         print(f"{half}_map_ties = {extra['map_ties'][half]}")
         print(f"{half}_strobe_offset_lsb = {extra['strobe_offsets'][half] / lsb:.3f}")
     print(f"strobe_step_lsb = {extra['strobe_spacing'] * 1e12 / lsb % model.STEPS:.3f}")
+    print(f"map_changes = {changes}")
 
     program = model.build_player(env["folder"], ROOT)
     intervals = np.random.default_rng(SEED).uniform(*SPAN, CONVERSIONS)

@@ -51,14 +51,13 @@ xref_n   vref    vref    vssa    vssa sg13_lv_nmos w=1.1u  l=0.15u  $ one finger
 
 * ---------------------------------------------------------------- latch
 * q goes high when sense_b is above sense_a at the rising clk edge, and holds
-* until the next one. The counter samplers keep the narrower input pair,
-* because a wider one delays their decision on a count bit by about 1 LSB.
-.subckt sampler_latch sense_a sense_b clk q vdda vssa input_width=2.0u
+* until the next one.
+.subckt sampler_latch sense_a sense_b clk q vdda vssa
 
 * strongarm
 xsa_tail tail    clk     vssa    vssa sg13_lv_nmos w=3.0u  l=0.13u  $ wider loads clk and buys little
-xsa_ina  drain_a sense_a tail    vssa sg13_lv_nmos w={input_width} l=0.13u  $ 2.0u halves the cross pairs' share of the decision at slow_hot
-xsa_inb  drain_b sense_b tail    vssa sg13_lv_nmos w={input_width} l=0.13u  $ matches xsa_ina
+xsa_ina  drain_a sense_a tail    vssa sg13_lv_nmos w=1.0u  l=0.13u  $ 0.4u decided 3 ps apart at the two edges, 2.0u 5 ps at slow_cold
+xsa_inb  drain_b sense_b tail    vssa sg13_lv_nmos w=1.0u  l=0.13u  $ matches xsa_ina
 xsa_lna  out_a   out_b   drain_a vssa sg13_lv_nmos w=0.9u  l=0.13u  $ regenerates, little load on the outputs
 xsa_lnb  out_b   out_a   drain_b vssa sg13_lv_nmos w=0.9u  l=0.13u  $ matches xsa_lna
 xsa_lpa  out_a   out_b   vdda    vdda sg13_lv_pmos w=0.4u  l=0.13u  $ restores the losing output, light enough not to slow the fall
@@ -107,7 +106,7 @@ xcp_pw   sense_b win     vdda    vdda sg13_lv_pmos w=0.3u  l=0.13u  $ only parks
 xcp_nw   sense_b win     cstack  vssa sg13_lv_nmos w=0.6u  l=0.13u  $ weak stack keeps the glitch small when win opens
 xcp_n    cstack  sense_a vssa    vssa sg13_lv_nmos w=0.3u  l=0.13u  $ weak stack keeps the glitch small when win opens
 
-xlatch   sense_a sense_b clk     q       vdda vssa sampler_latch input_width=1.0u
+xlatch   sense_a sense_b clk     q       vdda vssa sampler_latch
 .ends sampler
 
 * ---------------------------------------------------------------- strobe load

@@ -74,6 +74,8 @@ TAGS = [tag(ring, stage) for ring in range(3) for stage in range(5)]
 SENSE = [f"{half}_{kind}_{name}" for half in HALVES for kind in ("own", "partner") for name in TAGS]
 WORDS = [f"{half}_word{bit}" for half in HALVES for bit in range(15)]
 UNITS = [f"{half}_{name}" for half in HALVES for name in TAGS]
+COUNTER_UNITS = [f"{half}_counter" for half in HALVES]
+LATCHES = UNITS + COUNTER_UNITS
 COUNTER_SENSE = [f"{half}_a{bit}_{side}" for half in HALVES for bit in range(5) for side in ("sense_a", "sense_b")]
 STROBES = ["tclk_s", "tclk_sb", "tclk_p", "tclk_pb"]
 CLOCK = {"start": "tclk_s", "stop": "tclk_p"}
@@ -204,7 +206,7 @@ def latch_deck(env):
         f"{LATCH_HIGH - EDGE:.6g} {LATCH_CLOCK:.6g})",
         "rclk clk_source clk 10",
     ]
-    for unit in UNITS:
+    for unit in LATCHES:
         lines += [
             f"va_{unit} a_source_{unit} 0 pwl(0 0 100p {vdd})",
             f"ra_{unit} a_source_{unit} a_{unit} {SOURCE_OHMS}",
@@ -250,8 +252,8 @@ def latch_timing(env, level, slopes):
     deck = os.path.join(env["folder"], "latches.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(latch_deck(env)) + "\n.end\n")
-    probes = [f"v(q_{unit})" for unit in UNITS]
-    ramps = {unit: Ramps(vdd) for unit in UNITS}
+    probes = [f"v(q_{unit})" for unit in LATCHES]
+    ramps = {unit: Ramps(vdd) for unit in LATCHES}
     simulator = Simulator(env["folder"], deck, "latches.log")
     cycle = 0
 
@@ -261,18 +263,18 @@ def latch_timing(env, level, slopes):
         nonlocal cycle
         clock = cycle * LATCH_CLOCK + LATCH_EDGE
         commands = []
-        for unit, skew in zip(UNITS, skews):
+        for unit, skew in zip(LATCHES, skews):
             ramps[unit].swap(clock - skew, level, slopes["rise" if rising else "fall"], vdd, rising)
             commands += [f"alter @va_{unit}[pwl] = [ {Ramps.text(ramps[unit].own)} ]",
                          f"alter @vb_{unit}[pwl] = [ {Ramps.text(ramps[unit].partner)} ]"]
         simulator.send(*commands)
         simulator.run_until(clock + LATCH_READ)
         cycle += 1
-        waves = simulator.waves("latches_q.txt", probes, UNITS)
-        levels = np.array([waves[unit][1][-1] for unit in UNITS])
+        waves = simulator.waves("latches_q.txt", probes, LATCHES)
+        levels = np.array([waves[unit][1][-1] for unit in LATCHES])
         return levels > vdd / 2, (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
 
-    count = len(UNITS)
+    count = len(LATCHES)
     try:
         simulator.send("set num_threads=1", "save " + " ".join(probes) + " v(clk)")
         low_end, high_end = SKEW_RANGE
@@ -302,7 +304,7 @@ def latch_timing(env, level, slopes):
                 bounds[rising] = [np.where(settled, low, middle), np.where(settled, middle, high)]
     finally:
         simulator.close()
-    return {("rise" if rising else "fall"): dict(zip(UNITS, (low + high) / 2 + clock_delay))
+    return {("rise" if rising else "fall"): dict(zip(LATCHES, (low + high) / 2 + clock_delay))
             for rising, (low, high) in bounds.items()}
 
 
@@ -449,8 +451,7 @@ def block_parameters(env, code, counter_path=True):
                fmt="%.4f", header="rise_ps fall_ps, " + " ".join(UNITS))
     shifts = comparator_shifts(found, timing)
 
-    # A counter sampler's latch is a tap's latch, so it takes the taps' mean timing.
-    latch = np.mean([value for direction in timing.values() for value in direction.values()])
+    latch = np.mean([timing[direction][unit] for direction in timing for unit in COUNTER_UNITS])
     count_shift = counter_sense_delay(waves, vdd, period, SETTLE, quiet_until) + latch
 
     parameters = {"period": period, "ring_zero": zero, "node_rise": rise, "node_fall": fall,
@@ -490,6 +491,10 @@ def block_parameters(env, code, counter_path=True):
         parameters[f"{half}_map"], ties[half] = bank.identify(
             found_brackets[half], (rise_at + offsets[half]) % record_period, (fall_at + offsets[half]) % record_period,
             record_period)
+
+    # The counter samplers share the halves' clocks, so the bank's own
+    # strobes move their decision as they move the taps'.
+    parameters["count_shift"] = parameters["count_shift"] + float(np.mean(list(offsets.values())))
 
     extra = {"level": level, "sense_level": sense_level, "slopes": slopes, "timing": timing,
              "brackets": found_brackets, "strobe_spacing": spacing, "strobe_offsets": offsets,
