@@ -242,3 +242,87 @@ The review of the first cut found six faults, C1 to C6.
      - Portability
      - No model line in a committed deck.
      - ``tests/test_decks.py`` over every committed deck.
+
+5. Findings of the review of the drawn release
+==============================================
+
+The review of the release with the drawn core, the model and the logic
+found seven faults, D1 to D7. D2, D4, D5 and D7 are covered by the next
+release, which judges coherence in the bank's own frame and buys back
+period margin at the slow corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The sense nets crossed at 0.60 V at both slow corners, where the
+       lv nmos threshold is about 0.50 V at −40 °C, so the StrongARM's
+       input pair had under 0.1 V of overdrive and its cross-coupled pairs
+       regenerated in weak inversion. The latch's rise-minus-fall spread
+       was 7.8 to 10.6 ps rms at slow_cold against 1.9 to 2.3 ps at
+       typical, and dnl was 0.746 LSB at slow_hot and 1.113 LSB at
+       slow_cold.
+     - Breaks the dnl row at two corners
+     - The half gates' win-side pmos is always on and pulls against the
+       stack while the window is open, which raises the crossing to 0.71 to
+       0.91 V, about 0.25 V above threshold at slow_cold, and the tap
+       latches' input pair is 2.0 µm ("ridtdc design failures", entries 39
+       to 42).
+     - dnl and sampler_shift rows at every corner with mismatch; sense
+       crossing and latch spread printed by the model and sampler benches;
+       ``make tdc-mismatch`` (README, section 2.1).
+   * - D2
+     - The counter-delay margin rows measured the count bits at mid-rail,
+       while a counter sampler sees a change up to 3.6 LSB later, so the
+       rows and the trim search placed the coherent window 2 LSB apart.
+     - Risks 30 LSB errors at slow_cold, and breaks the one-code rule
+     - Margins measured where coherence is decided, in the bank's own
+       frame.
+     - Next release (*pending*: trim_committed).
+   * - D3
+     - The model fixed the node behind each word bit and drove its latches
+       with ideal ramps, so an exchange of two word outputs in the bank
+       changed no model figure.
+     - The model rows could not see a bank wiring slip
+     - The model bench runs both bank halves on the ring and strobes them
+       15 times over a period. The words give the map from taps to word
+       bits and bracket every decision, the model builds its words through
+       that map, and each half's instants are moved to the bank's brackets.
+     - Rows decision_instants and code_errors at every corner over four
+       samples, bank_map at typical, and the planted word slip
+       (``tests/faults/bank_word_slip.patch``) on the bank_map row.
+   * - D4
+     - The LSB at slow_hot was 22.99 ps against 24, with the bank's wiring
+       still an estimate of 4 fF a node for a fan-out that is now three
+       comparator sites a half and a tap buffer.
+     - Risks the lsb row once the bank is drawn
+     - Revised wiring estimate and period margin bought back in the core.
+     - Next release.
+   * - D5
+     - The τ chains run on vdda and the ring and counter on vddo, and no
+       run or datasheet line bounds their difference.
+     - Risks coherence once the supplies differ
+     - τ chains on vddo, or a stated bound with a crossing at both signs.
+     - Next release.
+   * - D6
+     - The clean-clone CI took 52.3 minutes against 35. A model run took
+       3.2 minutes and the dnl row runs it 16 times, and the planted
+       extra-gate fault reran all 16.
+     - Budget
+     - A sampler search that places its strobes from the sense-net
+       crossing, the model's faults aimed at a one-run row, and the
+       planted extra gate off the dnl row.
+     - The clean-clone ``.ci/run`` and its CPU table (README, section 4).
+   * - D7
+     - signoff extracts the core at nominal wiring capacitance at every
+       corner; the kit's maximum style gives 23.76 ps at slow_hot against
+       23.01 ps.
+     - Optimistic slow-corner figures on the row with the least margin
+     - Core extracted with the kit's maximum and minimum styles.
+     - Next release (*pending*: crossings_run).

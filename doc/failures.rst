@@ -586,6 +586,41 @@ L1f_ty3_all) it gave 0.113 and 0.304 LSB against 0.119 and 0.309 LSB. It
 was not carried through slow_cold, fast_cold, the sampler bench and the
 bank power, so it is not in the circuit.
 
+43. Wider latch input pair, third attempt on the dnl row
+=======================================================
+
+With the raised crossing of entry 39, the tap latches' input pair was
+widened from 1.0 to 2.0 um, the counter samplers keeping 1.0 um. The model
+bench over four samples at every corner (``signoff sim
+signoff/ridtdc.toml model --corner typical,slow_hot,slow_cold,fast_cold
+--samples 4``, run ``a3_model``) gave a DNL of 0.14 to 0.20 LSB at
+typical, 0.16 to 0.45 at slow_hot, 0.07 to 0.42 at fast_cold and 1.00 to
+1.79 at slow_cold. slow_hot was mended, but the latch run's
+rise-minus-fall spread at slow_cold rose to 6.0 to 6.5 ps rms (5.0 ps with
+nominal devices, so mostly systematic) against 1.2 to 1.5 ps at typical.
+The wider pair's drains load the regenerating nodes, and at ss and
+-40 C the latch then resolves a rising and a falling input at different
+points of the ramps. The sampler bench (run ``a3_sampler``) gave a worst
+shift of 0.28, 0.32, 0.28 and 0.29 LSB at the four corners. The pair went
+back to 1.0 um, which holds the slow_cold spread within twice typical's.
+
+44. Model counter frame outside the bank's strobes
+==================================================
+
+Once each half's comparator instants were moved by the offset that fits
+the bank's own strobes (about -1.9 LSB), count_shift still came from the
+latch run's frame, so the model saw every count change about 1.9 LSB later
+than the bank does. At slow_cold the model's sample B then read the new
+count: the model bench counted 3,684 to 37,895 conversions 30 LSB off over
+four samples (``a3_model``), and the tdc bench's model gave code 8
+against the transistors' 38 (run ``a3_tdc``, model_agreement 30 LSB),
+while the transistors converted every interval within 0.56 LSB. The
+counter samplers share the halves' clocks, so count_shift is now moved by
+the mean of the two halves' offsets, and the counter samplers have latches
+of their own in the latch run. slow_cold samples 1 and 2 then gave no
+conversion off by more than 2 LSB (run ``a4_model_sc``, still with the
+2.0 um pair of entry 43).
+
 45. Bank replay slower than the ring it stands for
 =================================================
 
@@ -725,3 +760,34 @@ bench stays on the ring. PWL sources were tried first and broke the time
 step at every corner (2,000 time points a ns, slower than the ring), while
 behavioural sources ran at 0.15 s a ns. The decks are in
 ``build/profile/run_typical`` (``sampler_replay_*.sp``).
+
+55. Code errors counted the model's own offset
+==============================================
+
+The first code_errors figure counted 404 conversions at typical, sample 1
+(run ``a3_model``), all 2.0 to 2.3 LSB from their interval. The model's
+codes stood 0.92 and 0.99 LSB above the interval on average with the
+start and the stop strobe held, so quantization and DNL carried a few
+past 2 LSB. That offset is the model's constant, which the model_agreement
+row judges against the transistors. The figure now counts conversions more
+than 2 LSB from the interval after the run's median offset is taken off,
+which leaves the coherence and encoder errors that it is meant to find;
+on the same codes it reads 0.
+
+56. Decision instants under mismatch
+====================================
+
+The decision_instants figure compares where the model places each word
+bit's rise and fall with the brackets that the bank's own 15 strobes give.
+With nominal devices it reads 0.000 LSB at typical, slow_hot and slow_cold
+and 0.221 LSB at fast_cold, and over four samples up to 0.171, 0.513,
+0.951 and 0.300 LSB at the four corners (run ``a5_model``). The model
+places each comparator by its sense-net crossing in the bank run and by
+its latch's timing in the latch run, and the latch run's 30 latches are
+instances of their own, with mismatch draws of their own. Under mismatch
+the figure therefore holds the difference between two draws of the
+latch, about the latch's spread times the square root of two, and the
+model's DNL is that of a bank with the latch run's latches. Not mended in
+this release: the latch timing would have to come from the bank's own
+latches, through their strobes or through their devices' draws copied to
+the latch run.

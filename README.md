@@ -129,20 +129,38 @@ planted layout fault caught by LVS.
 
 ### 2.3 Tap comparator
 
-`signoff sim signoff/ridtdc.toml sampler --corner X --samples 8 -j 3`. The
-shift is the rising-minus-falling decision instant of one tap comparator on
-the ring, in that run's LSB.
+Each half gate of a tap comparator is a NAND gate with win whose pmos on
+the win side is always on. While the window is closed it parks the sense
+net high. While the window is open it pulls against the stack, so a sense
+net falls to 60 to 100 mV and the own and partner nets cross at 0.73 V at
+slow_hot, 0.82 V at slow_cold, 0.84 V at typical and 0.92 V at fast_cold
+(model bench, below), about 0.25 V above the StrongARM input pair's
+threshold at slow_cold. Before, they crossed at 0.60 V at both slow
+corners, where the pair had under 0.1 V of overdrive ("ridtdc design
+failures", entry 39). The devices on the CCRO node are unchanged, and the
+ccro bench at slow_hot gave 22.986 ps against 23.005 ps before.
 
-| Corner | Shift, 8 samples | Clock to q | Idle input load on a node | Bank power |
-|---|---|---|---|---|
-| typical | 0.073 to 0.427 LSB | 104 to 109 ps | 1.43 to 1.47 fF | 227 to 287 µW |
-| slow_hot | 0.002 to 0.528 LSB | 171 to 178 ps | 1.38 to 1.42 fF | 180 to 213 µW |
-| slow_cold | 0.014 to 0.649 LSB | 190 to 203 ps | 1.39 to 1.43 fF | 152 to 160 µW |
-| fast_cold | 0.111 to 0.357 LSB | 68 to 71 ps | 1.49 to 1.52 fF | 321 to 353 µW |
+`signoff sim signoff/ridtdc.toml sampler --corner
+typical,slow_hot,slow_cold,fast_cold --samples 8 -j 2` (run `a5_sampler`).
+The shift is the rising-minus-falling decision instant of one tap
+comparator on the ring, in that run's LSB. The sense crossing and the
+latch's part of the shift (its decision instant less the sense-net
+crossing, rising minus falling) are read at the strobes nearest each
+decision, with the latch's kickback on the nets.
 
-The sampler_shift row (at most 0.25 LSB) is missed at every corner and
-stands in `signoff/pending`; "ridtdc design failures", entry 29, gives
-where the shift comes from and the three attempts.
+| Corner | Shift, 8 samples | Sense crossing at the strobe | Latch rise − fall | Clock to q | Idle input load on a node | Bank power |
+|---|---|---|---|---|---|---|
+| typical | 0.002 to 0.311 LSB | 0.667 to 0.703 V | −2.6 to 2.7 ps | 105 to 108 ps | 1.43 to 1.48 fF | 261 to 287 µW |
+| slow_hot | 0.021 to 0.292 LSB | 0.582 to 0.617 V | −3.9 to 6.1 ps | 171 to 178 ps | 1.38 to 1.42 fF | 194 to 219 µW |
+| slow_cold | 0.090 to 0.297 LSB | 0.679 to 0.706 V | −2.3 to 9.4 ps | 190 to 203 ps | 1.39 to 1.43 fF | 165 to 179 µW |
+| fast_cold | 0.005 to 0.302 LSB | 0.719 to 0.755 V | −1.8 to 1.5 ps | 68 to 71 ps | 1.48 to 1.53 fF | 335 to 368 µW |
+
+The sampler_shift row (at most 0.25 LSB) is still missed at every corner,
+by one or two samples of eight, and stands in `signoff/pending`. Before
+this release the worst samples were 0.427, 0.528, 0.649 and 0.357 LSB.
+"ridtdc design failures", entries 29 and 42, split the shift into the half
+gates, the ring and the latch at typical, slow_hot and slow_cold, and
+entry 43 records the wider latch input pair that was tried and taken out.
 
 ### 2.4 Counter path
 
@@ -294,31 +312,31 @@ smaller τc.
 The CCRO and sampler parameters come from the model bench's block runs
 (section 2.8) at typical, and τc at each code from the trim run itself.
 
-`signoff sim signoff/ridtdc.toml trim --corner typical` took 7 minutes on
-one core and gave τ = 11.94 LSB in the model's ring run. The table below
-gives τc at each code from the trim run (T = 436.19 ps), folded into one
+`signoff sim signoff/ridtdc.toml trim --corner typical -j 1` (run
+`a5_trim`) gave τ = 12.16 LSB in the model's ring run. The table below
+gives τc at each code from the trim run (T = 435.74 ps), folded into one
 period, and whether every one of its 900 steps passed.
 
 | Code | τc | Result |
 |---|---|---|
-| 0 | −8.94 LSB | fails |
-| 1 | −6.88 LSB | fails |
-| 2 | −4.91 LSB | fails |
-| 3 | −2.90 LSB | passes |
-| 4 | −0.91 LSB | passes |
-| 5 | 1.12 LSB | passes |
-| 6 | 3.06 LSB | passes |
-| 7 | 5.06 LSB | passes |
+| 0 | 21.07 LSB | fails |
+| 1 | −6.87 LSB | fails |
+| 2 | −4.89 LSB | fails |
+| 3 | −2.88 LSB | passes |
+| 4 | −0.90 LSB | passes |
+| 5 | 1.14 LSB | passes |
+| 6 | 3.07 LSB | passes |
+| 7 | 5.07 LSB | passes |
 
 Every failing step is off by 30 LSB, a coherence failure. Codes 3 to 7
-pass and the search chooses code 5. A counter sampler decides 2.1 LSB
-after its count bit changes, later than a tap comparator after its node,
-so the model's window of coherent τc lies about 2 LSB lower than the one
-that the counter-delay margin rows assume, and code 5 would leave τc − m
-at −0.9 LSB at typical. The committed code stays 7, which holds both
-margin rows at every corner, so the trim_committed row fails and stands in
-`signoff/pending` ("ridtdc design failures", entry 35). `make trim` writes
-the search's code into `trim/typical.txt`.
+pass and the search chooses code 5. The model's window of coherent τc lies
+about 2 LSB lower than the one that the counter-delay margin rows assume,
+and code 5 would leave τc − m below zero at typical in the rows' frame.
+The committed code stays 7, which holds both margin rows at every corner,
+so the trim_committed row fails and stands in `signoff/pending` ("ridtdc
+design failures", entry 35). Design-review finding D2 moves both into one
+frame in the next release. `make trim` writes the search's code into
+`trim/typical.txt`.
 
 ### 2.8 Model
 
@@ -326,9 +344,10 @@ the search's code into `trim/typical.txt`.
 counter that feeds `rtl/tdc_logic.sv` the words that the bank would
 capture. Each of the 30 decision instants of a half is a node's rise or
 fall at the comparators' decision level plus that comparator's shift for
-the direction. The count advances τc after each rise of n_r0_s0 and a
-counter sampler sees it 2 to 3.5 LSB later (count_shift), sample A at the
-strobe and sample B τ after it.
+the direction, and each word bit is taken from the comparator that the
+bank's own strobes show behind it. The count advances τc after each rise
+of n_r0_s0 and a counter sampler sees it count_shift later, sample A at
+the strobe and sample B τ after it.
 
 The model bench (`benches/model.py`) makes its parameters at the run's
 corner and sample from two block runs. The first runs the drawn CCRO with
@@ -338,89 +357,71 @@ path at the committed code. Before any strobe it gives T, the node edges
 and each comparator's sense-net crossings. Once T is known, start and
 stop are pulsed together 15 times, each strobe an even number of LSB
 further round the period than the last, so that one strobe falls on every
-even LSB and every 1 LSB gap, or the gap half a period from it, holds one. The strobes are at least 1.4
-periods apart, because a latch needs that rest at slow_cold ("ridtdc design
-failures", entry 49). Each half's words then bracket every word bit's rise
-and fall to 2 LSB, and the same strobes give τc, τ and the strobe
-latencies. The second run drives 30 latches with swapping ramps at the
+even LSB. The strobes are at least 1.4 periods apart, because a latch
+needs that rest at slow_cold ("ridtdc design failures", entry 49). Each
+half's words then bracket every word bit's rise and fall to 2 LSB, and the
+same strobes give τc, τ and the strobe latencies. The second run drives
+30 tap latches and one counter latch a half with swapping ramps at the
 sense nets' level and slopes, and finds by successive approximation where
 each decides against its clock crossing mid-rail.
 
 A comparator's decision instant is its sense crossing plus its latch
 timing, and each half is moved as a whole by the offset that puts the most
-of its designed bits' instants inside their brackets (−1.1 to −2.3 LSB, the
-bank deciding earlier than the ramps predict, entry 47). Each word bit
-keeps its designed tap while its instants lie within 1 LSB of its
-brackets, and otherwise takes the comparator and sense (own or inverted)
-that fits them (entry 50). The model builds both words through that map,
-so a wiring slip in the bank reaches its codes. It then converts 65,536
-random intervals across 0.5 to 1.5 ns (seed 1) with the start strobe held
-in the middle of a bin, and again with the stop strobe held. DNL and INL
-come from the 30-bin phase histogram of the half that moves, over whole
-periods of codes. code_errors counts the conversions more than 2 LSB from
-the interval over the LSB, which that histogram cannot see. The model
-writes where its own word function makes each bit flip, swept over one
-period, and decision_instants_lsb is the largest distance of those
-instants from the block run's own and from outside their brackets.
+of its designed bits' instants inside their brackets (−0.6 to −1.9 LSB,
+the bank deciding earlier than the ramps predict, entry 47). count_shift
+moves by the mean of the two offsets, because the counter samplers share
+the halves' clocks (entry 44). Each word bit keeps its designed comparator
+while its instants lie within 1 LSB of its brackets, and otherwise takes
+the comparator and sense (own or inverted) that fits them (entry 50). The
+model builds both words through that map, so a wiring slip in the bank
+reaches its codes, and map_changes counts the bits off their designed
+comparator. It then converts 65,536 random intervals across 0.5 to 1.5 ns
+(seed 1) with the start strobe held in the middle of a bin, and again with
+the stop strobe held. DNL and INL come from the 30-bin phase histogram of
+the half that moves, over whole periods of codes. code_errors counts the
+conversions more than 2 LSB from the interval over the LSB, after the
+run's median offset, which that histogram cannot see (entry 55). The
+model writes where its own word function makes each bit flip, swept over
+one period, and decision_instants_lsb is the largest distance of those
+instants from the block run's own brackets.
 
-The figures of this bench at nominal devices are listed below, each made
-by `signoff sim signoff/ridtdc.toml model --corner X --samples 0 -j 1`
-into `build/runs/RUN`, each with the committed strobe plan. No mismatch
-sample was run.
+`signoff sim signoff/ridtdc.toml model --corner
+typical,slow_hot,slow_cold,fast_cold --samples 4 -j 5` (run `a5_model`)
+gave the ranges over the four samples below.
 
-| Corner | Run | DNL | INL | Code errors | Offset | Bits off design | decision_instants | Block runs |
-|---|---|---|---|---|---|---|---|---|
-| typical | model_typical_committed | 0.063 LSB | 0.142 LSB | 0 | −1.62 LSB | 0 | 0.000 LSB | 234 s |
-| slow_hot | model_slow_hot_committed | 0.184 LSB | 0.122 LSB | 0 | −1.95 LSB | 0 | 0.000 LSB | 263 s |
-| slow_cold | model_slow_cold_final | 1.154 LSB | 1.974 LSB | 2997 | −2.20 LSB | 3 a half | 0.980 LSB | 288 s |
-| fast_cold | model_fast_cold_final | 0.057 LSB | 0.063 LSB | 0 | −1.09 LSB | 0 | 0.088 LSB | 248 s |
+| Corner | DNL | INL | Code errors | decision_instants | Sense crossing | Latch rise − fall, rms | count_shift |
+|---|---|---|---|---|---|---|---|
+| typical | 0.108 to 0.260 LSB | 0.224 to 0.281 LSB | 0 | 0.000 to 0.171 LSB | 0.838 to 0.843 V | 1.89 to 2.22 ps | 2.04 to 2.20 LSB |
+| slow_hot | 0.313 to 0.512 LSB | 0.300 to 0.594 LSB | 0 | 0.000 to 0.513 LSB | 0.727 to 0.731 V | 3.05 to 3.75 ps | 2.63 to 3.05 LSB |
+| slow_cold | 0.329 to 1.000 LSB | 0.335 to 1.796 LSB | 0 to 1,760 | 0.243 to 0.951 LSB | 0.817 to 0.823 V | 1.42 to 3.75 ps | 3.78 to 4.48 LSB |
+| fast_cold | 0.071 to 0.274 LSB | 0.104 to 0.247 LSB | 0 | 0.072 to 0.300 LSB | 0.918 to 0.922 V | 1.30 to 1.59 ps | 2.23 to 2.52 LSB |
 
-At slow_cold, with nominal devices, the bank decides the falls of word
-bits 0, 1, 9 and 12 about 1 LSB earlier than their rises place them, a
-rise-to-fall spread that the latch run on ramps does not show (0.009 LSB).
-Bits 1, 9 and 12 lie 1.0 to 1.1 LSB outside their brackets, so the map
-puts them on the neighbouring entry that fits (1:24, 9:27 and 12:15 in
-both halves), and bit 0, 0.98 LSB outside, keeps its tap. 2,997 of
-131,072 conversions come more than 2 LSB from their interval. It is most
-likely finding D1 seen from the bank's own strobes, and the
-decision_instants and code_errors rows stand in `signoff/pending` until
-the tap comparator is mended. The block runs took 234 to 288 s a run with
-two or three other simulations on the machine, against a budget of 90 s.
-The two runs that they replace took 71 s and 87 s at slow_cold, sample 2,
-on a copy of the previous commit under the same load. The strobes need
-1.47 ring periods each, and the ring run with both halves of the bank
-costs about 12 s a nanosecond.
+The latch's rise-minus-fall spread at slow_cold is now within twice
+typical's, against 7.8 to 10.6 ps before this release. The dnl row is met
+at typical and fast_cold and missed by one sample at slow_hot (0.512 LSB)
+and two at slow_cold. At slow_hot the latch's own decision delay, common
+to both directions, varies from comparator to comparator twice as much as
+at typical (entry 42). At slow_cold samples 2 and 3 τc plus count_shift
+reach 11.0 and 11.5 LSB against τ = 12.1 LSB, so the B sample of a start
+or stop just after phase 0 reads the new count and 1,304 to 1,760
+conversions come 30 LSB off. That is the counter coherence of
+design-review finding D2, which the next release mends, and those
+conversions also widen the histogram's span. decision_instants reads
+0.000 LSB with nominal devices at typical, slow_hot and slow_cold, and
+under mismatch it holds the difference between the latch run's latches
+and the bank's own, which are separate draws (entry 56). The dnl,
+decision_instants and code_errors rows stand in `signoff/pending` with
+these figures, and the bank_map row (typical, nominal devices) reads 0.
 
 The planted fault `tests/faults/bank_word_slip.patch` makes the tap
 comparators of n_r0_s0 and n_r0_s1 drive each other's word bit in both
-halves. Applied to a copy of the project and run at typical with nominal
-devices (`fault_word_slip_typical_final` in that copy), it put word bits
-0 and 1 of both halves on each other's taps, and 122,990 of 131,072 model
-conversions came more than 2 LSB from their interval (DNL 1.461 LSB), so
-the code_errors row is its target. The model rows all share the dnl row's
-16 runs, so none is cheaper than another for a fault. The planted
-extra-gate fault loads n_r0_s0 and drives its comparators' own nets
-harder, and the model now takes those comparators' instants from the bank
-itself, so no model row is expected to see it (this was not run), and it stays a listed miss
-on the dnl row.
-
-The earlier figures below are of the bench before the bank was bound.
-`signoff sim signoff/ridtdc.toml model --corner X --samples 4` gave the
-worst of the four mismatch samples below.
-
-| Corner | DNL | INL | Latch rise-minus-fall, rms | count_shift |
-|---|---|---|---|---|
-| typical | 0.097 to 0.287 LSB | 0.184 to 0.261 LSB | 1.9 to 2.3 ps | 2.10 to 2.18 LSB |
-| slow_hot | 0.434 to 0.746 LSB | 0.345 to 0.493 LSB | 2.8 to 3.6 ps | 3.45 to 3.58 LSB |
-| slow_cold | 0.582 to 1.113 LSB | 0.629 to 1.341 LSB | 7.8 to 10.6 ps | 3.22 to 3.50 LSB |
-| fast_cold | 0.083 to 0.193 LSB | 0.096 to 0.180 LSB | 1.5 to 2.0 ps | 0.59 to 0.61 LSB |
-
-The dnl row is met at typical and fast_cold and missed at the slow
-corners, where each tap comparator's latch decides a rising and a falling
-node up to 10 ps rms apart under mismatch. That is the fault of the
-sampler_shift row (section 2.3), and both rows stand in `signoff/pending`.
-In the clean-clone CI run a model run took 3.1 to 3.6 minutes, against a
-budget of 3 minutes.
+halves. On a copy of the project with the patch applied, `signoff sim
+signoff/ridtdc.toml model --corner typical --samples 0` (run `slip_ty0`)
+gave map_changes = 4, 82,113 of 131,072 conversions more than 2 LSB off
+and a DNL of 2.49 LSB; without it (run `a4_model_ty0`) map_changes = 0,
+no code error and a DNL of 0.090 LSB. Its target is the bank_map row,
+which takes one model run. The planted extra gate is aimed at the same
+row and stays a listed miss, because it moves no word bit.
 
 The tdc bench runs the model on its own four conversions, with the node
 edges, T, τc, τ and the strobe latencies read from the whole run's
