@@ -85,9 +85,9 @@ Tap spacing, 8 samples (LSB)       0.758 to  0.764 to  0.726 to   0.761 to   0.5
 Lock after en                      0.95 ns   1.49 ns   1.41 ns    0.64 ns    ≤ 5 ns        extracted core
 Worst error, four intervals (LSB)  0.407     0.743     0.891      0.791      ≤ 2           schematic
 Model against transistors (LSB)    1         1         1          1          ≤ 1           model, schematic
-DNL, 4 samples (LSB)               0.287     0.746     1.113      0.193      ≤ 0.5         model
-INL, 4 samples (LSB)               0.261     0.493     1.341      0.180      ≤ 1, stretch  model
-Comparator shift, 8 samples (LSB)  0.427     0.528     0.649      0.357      ≤ 0.25        schematic
+DNL, 4 samples (LSB)               0.260     0.512     1.000      0.274      ≤ 0.5         model
+INL, 4 samples (LSB)               0.281     0.594     1.796      0.247      ≤ 1, stretch  model
+Comparator shift, 8 samples (LSB)  0.311     0.292     0.297      0.302      ≤ 0.25        schematic
 Power at 100 MS/s                  3.22 mW   1.74 mW   1.79 mW    5.76 mW    ≤ 4 mW, typ.  schematic
 ================================== ========= ========= ========== ========== ============= =================
 
@@ -204,12 +204,16 @@ pending list with its best figure.
 ================== ============================== ================================
 Limit              Best figure                    Cause
 ================== ============================== ================================
-Comparator shift   0.357 to 0.649 LSB worst of 8  latch mismatch, three attempts
-≤ 0.25 LSB         samples over the corners       recorded
-DNL ≤ 0.5 LSB      0.746 at slow_hot, 1.113 at    the same latch mismatch at the
-                   slow_cold, worst of 4 samples  slow corners
+Comparator shift   0.292 to 0.311 LSB worst of 8  half-gate and latch mismatch,
+≤ 0.25 LSB         samples over the corners       attempts recorded
+DNL ≤ 0.5 LSB      0.512 at slow_hot, 1.000 at    latch delay spread at slow_hot,
+                   slow_cold, worst of 4 samples  counter coherence at slow_cold
+Decision instants  0.513 to 0.951 LSB at the      latch run apart from the bank's
+≤ 0.2 LSB          slow corners, 0.300 fast_cold  own latches
+Code errors = 0    1,760 at slow_cold             counter coherence at slow_cold
 Trim code equals   search 5, committed 7          model and margin rows place the
 the search                                        counter window 2 LSB apart
 ================== ============================== ================================
 
-INL is a stretch limit and is missed at slow_cold (1.341 LSB).
+INL is a stretch limit and is missed at slow_cold (1.796 LSB), where the
+counter coherence errors widen the histogram's span.

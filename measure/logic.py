@@ -74,6 +74,8 @@ def parameter_text():
         f"start_fall_shift {zeros}",
         f"stop_rise_shift  {zeros}",
         f"stop_fall_shift  {zeros}",
+        "start_map        " + " ".join(str(bit) for bit in range(15)),
+        "stop_map         " + " ".join(str(bit) for bit in range(15)),
     ]
     return "\n".join(lines) + "\n"
 

@@ -23,10 +23,14 @@ fed by block runs at each corner agrees with it within 1 LSB (section
 2.8). The logic passes its own bench and reset test around the model
 (section 2.5), and the stock OpenROAD flow hardens it clean and with
 positive slack at both corners (section 2.6). The datasheet is
-`doc/datasheet.rst`. The tap comparators' rising and falling decisions do
-not match under mismatch, which misses the sampler_shift row at every
-corner and the DNL row at the slow corners, and the trim search chooses a
-code that the counter-delay margins do not allow (section 5).
+`doc/datasheet.rst`. The model takes the map from taps to word bits from
+the bank's own strobes, so a wiring slip in the bank reaches its codes.
+The tap comparators' rising and falling decisions still differ by up to
+0.31 LSB under mismatch, which misses the sampler_shift row at every
+corner. The model's DNL misses by one sample at slow_hot, and at slow_cold
+the counter's coherence window (design-review finding D2) is too narrow
+in two samples. The trim search chooses a code that the counter-delay
+margins do not allow (section 5).
 
 ## 1. Block diagram
 
@@ -70,23 +74,44 @@ is its extraction and the other blocks are schematics. Corners are typical
 ### 2.1 Whole converter
 
 `signoff sim signoff/ridtdc.toml tdc --corner X -j 1`, one run a corner,
-trim code 7, repeated in the clean-clone CI run of section 4 with the same
-codes. The power includes the comparators' reference added for the model. The four intervals are 0.5, 0.833, 1.167 and 1.5 ns. τc and τ
-are read from the same run, m = 2 LSB.
+trim code 7 (runs `a5_tdc` for typical, slow_hot and fast_cold and
+`a5_tdc_sc` for slow_cold). The power includes the comparators' reference
+added for the model. The four intervals are 0.5, 0.833, 1.167 and 1.5 ns.
+τc and τ are read from the same run, m = 2 LSB.
 
 | Corner | Codes | Worst error | LSB | τc | τ | τc − m, τ − m − τc | Power |
 |---|---|---|---|---|---|---|---|
-| typical | 34, 57, 80, 103 | 0.407 LSB | 14.53 ps | 4.56 to 4.87 LSB | 12.51 LSB (0.417 T) | 2.56, 5.63 LSB | 3.22 mW |
-| slow_hot | 22, 36, 50, 65 | 0.743 LSB | 22.99 ps | 4.93 to 5.21 LSB | 12.52 LSB (0.417 T) | 2.93, 5.31 LSB | 1.74 mW |
-| slow_cold | 22, 38, 53, 69 | 0.891 LSB | 21.84 ps | 6.93 to 8.26 LSB | 12.54 LSB (0.418 T) | 4.93, 2.28 LSB | 1.79 mW |
-| fast_cold | 52, 86, 120, 156 | 0.791 LSB | 9.66 ps | 4.62 to 4.92 LSB | 12.58 LSB (0.419 T) | 2.62, 5.67 LSB | 5.76 mW |
+| typical | 34, 58, 81, 104 | 0.711 LSB | 14.52 ps | 4.54 to 4.88 LSB | 12.52 LSB (0.417 T) | 2.54, 5.64 LSB | 3.22 mW |
+| slow_hot | 21, 36, 51, 66 | 0.760 LSB | 22.98 ps | 4.94 to 5.22 LSB | 12.52 LSB (0.417 T) | 2.94, 5.30 LSB | 1.75 mW |
+| slow_cold | 23, 38, 53, 69 | 0.437 LSB | 21.83 ps | 6.92 to 8.27 LSB | 12.55 LSB (0.418 T) | 4.92, 2.28 LSB | 1.79 mW |
+| fast_cold | 51, 87, 121, 156 | 0.803 LSB | 9.65 ps | 4.66 to 4.95 LSB | 12.58 LSB (0.419 T) | 2.66, 5.63 LSB | 5.76 mW |
 
 Every corner gives four valid codes, and one start and one stop fall
-within 0.1 LSB of the A/B switch-over. The window is 182 ps at typical,
-291 ps at slow_hot, 296 ps at slow_cold and 117 ps at fast_cold, with the
-sampler clock in its middle. With trim code 6 the same runs gave the same
-codes, errors within 0.001 LSB, and a τc − m of only 0.54 LSB at typical
-and 0.59 LSB at fast_cold ("ridtdc design failures", entry 32).
+within 0.1 LSB of the A/B switch-over. The window is 183 ps at typical,
+291 ps at slow_hot, 295 ps at slow_cold and 118 ps at fast_cold, with the
+sampler clock in its middle.
+
+`make tdc-mismatch` (`signoff sim benches/mismatch.toml tdc --corner
+slow_cold --samples 4 -j 4`, outside CI, into `build/mismatch`) runs the
+whole converter at slow_cold over four fixed-seed mismatch samples, with
+its nominal run. The intervals_mismatch row of that configuration (at
+most 2 LSB) is met. Each sample's worst interval error and largest model
+difference are given below.
+
+| Sample | Codes | Worst error | Model codes | Largest model difference | τ − m − τc |
+|---|---|---|---|---|---|
+| 1 | 22, 37, 52, 68 | 1.394 LSB | 22, 36, 52, 68 | 1 LSB | 1.16 LSB |
+| 2 | 22, 38, 53, 68 | 0.872 LSB | 22, 38, 53, 69 | 1 LSB | 2.37 LSB |
+| 3 | 22, 38, 52, 68 | 1.459 LSB | 22, 38, 53, 68 | 1 LSB | 1.60 LSB |
+| 4 | 23, 38, 53, 69 | 0.419 LSB | 23, 38, 53, 69 | 0 | 1.28 LSB |
+
+The previous release's run of the same command erred by up to 1.87 LSB,
+with the model 2 LSB from the transistors in one sample. Two samples still
+err by more than the 1 LSB aimed at. Their codes sit 0.2 to 1.5 LSB low at
+every interval, most likely an offset between the start and stop halves
+that mismatch brings in, and none is a coherence error, which would be
+30 LSB off. τ − m − τc falls to 1.16 LSB in
+sample 1, the margin that design-review finding D2 takes up next.
 
 The strobe latencies below run from the start or stop source edge to the
 rise of that half's sampler clock (A) and of its τ-delayed copy (B), read
@@ -425,21 +450,22 @@ row and stays a listed miss, because it moves no word bit.
 
 The tdc bench runs the model on its own four conversions, with the node
 edges, T, τc, τ and the strobe latencies read from the whole run's
-waveforms and each comparator's shifts from the model's two block runs at
-the same corner. `signoff sim signoff/ridtdc.toml tdc --corner X` gave
-the codes below; the model_agreement row (at most 1 LSB) is met at every
-corner, at its limit.
+waveforms, and each comparator's shifts, the map and count_shift from the
+model's block runs at the same corner. The runs of section 2.1 gave the
+codes below; the model_agreement row (at most 1 LSB) is met at every
+corner.
 
 | Corner | Transistor codes | Model codes | Largest difference |
 |---|---|---|---|
-| typical | 34, 57, 80, 103 | 35, 57, 80, 103 | 1 LSB |
-| slow_hot | 22, 36, 50, 65 | 22, 36, 51, 65 | 1 LSB |
-| slow_cold | 22, 38, 53, 69 | 23, 38, 53, 68 | 1 LSB |
-| fast_cold | 52, 86, 120, 156 | 52, 86, 120, 155 | 1 LSB |
+| typical | 34, 58, 81, 104 | 34, 58, 81, 104 | 0 |
+| slow_hot | 21, 36, 51, 66 | 21, 37, 51, 66 | 1 LSB |
+| slow_cold | 23, 38, 53, 69 | 23, 38, 54, 69 | 1 LSB |
+| fast_cold | 51, 87, 121, 156 | 52, 87, 121, 156 | 1 LSB |
 
-Each difference falls on a conversion whose start or stop lies within a
-few tenths of an LSB of a decision instant, by design for the start and
-stop at the A/B switch-over.
+The starts and stops at the A/B switch-over lie within 0.1 LSB of a
+decision instant by design, where a 1 LSB difference is expected; the
+differences were not traced conversion by conversion. Before count_shift moved with the bank's
+strobes, the model gave code 8 against 38 at slow_cold (entry 44).
 
 ## 3. Use
 
@@ -457,6 +483,7 @@ for another), `make sampler` (tap comparator, 8 mismatch samples),
 logic's bench and reset test), `make flow` (logic flow, section 2.6),
 `make trim` (the trim bench, whose chosen code it writes into
 `trim/typical.txt`), `make ccro-mismatch` (32 samples at typical), `make
+tdc-mismatch` (the whole converter at slow_cold, 4 samples), `make
 crossings` (section 6), `make layout` and `make signoff` (both
 configurations).
 
@@ -511,13 +538,14 @@ neither is done in this release.
 ## 5. Open items
 
 Every row not met stands in `signoff/pending` with its reason and its best
-figure. The sampler_shift row is missed at every corner (section 2.3), and
-with it the dnl row at slow_hot and slow_cold (section 2.8). The
-trim_committed row is missed because the trim search and the
-counter-delay margin rows place the counter's window 2 LSB apart (section
-2.7). The planted extra-gate fault does not fail the dnl row where it
-passes ("ridtdc design failures", entry 37). The crossings of the
-specification's ranges were run in part (section 6).
+figure. The sampler_shift row is missed at every corner (section 2.3). The
+dnl row is missed at slow_hot and slow_cold, the decision_instants row at
+slow_hot, slow_cold and fast_cold, and the code_errors row at slow_cold
+(section 2.8). The trim_committed row is missed because the trim search
+and the counter-delay margin rows place the counter's window 2 LSB apart
+(section 2.7). The planted extra-gate fault is aimed at the bank_map row,
+which it cannot fail ("ridtdc design failures", entry 37). The crossings
+of the specification's ranges were run in part (section 6).
 
 Some budgets of the plan are missed although their rows are met:
 
@@ -529,15 +557,16 @@ Some budgets of the plan are missed although their rows are met:
   period (15 LSB).
 - A tap comparator's clock to q is 171 to 178 ps at slow_hot and 190 to
   203 ps at slow_cold against 120 ps.
-- The bank's idle load on a node is up to 1.52 fF at fast_cold against
+- The bank's idle load on a node is up to 1.53 fF at fast_cold against
   1.5 fF.
-- A sampler bench run takes 64 to 102 s on average at a corner, up to
-  146 s, against 60 s.
-- A model bench run takes 3.1 to 3.6 minutes against 3 minutes, and the
-  whole clean-clone CI run 52.3 minutes against 35 (section 4).
+- A sampler bench run takes over 60 s at slow_hot (section 4).
+- A model bench run takes about 4.5 minutes with the machine full, against
+  90 s for its block runs, and the whole clean-clone CI run CI_MINUTES
+  minutes against 35 (section 4).
 
 With trim code 7 the smallest counter-delay margin over the four corners
-is τ − m − τc = 2.28 LSB at slow_cold. At slow_cold a strobe within a fraction of a ps of
+is τ − m − τc = 2.28 LSB at slow_cold, and 1.16 LSB in one mismatch sample
+there (section 2.1). At slow_cold a strobe within a fraction of a ps of
 a tap's decision instant leaves that latch undecided for more than 1 ns,
 and q keeps its previous level ("ridtdc design failures", entry 30). The
 findings of the design review and the run that covers each are kept in
@@ -546,12 +575,16 @@ findings of the design review and the run that covers each are kept in
 
 ## 6. This release
 
-This release adds the real-number model with its bench and its agreement
-with the transistors, the trim search on the model, the logic's bench,
-reset test and OpenROAD flow, the timing-noise estimate, two planted
-faults and the datasheet (`doc/datasheet.rst`). The previous release drew
-the CCRO core, replaced the single-ended tap sampler by a differential tap
-comparator, rebuilt the counter path and moved the typical trim code to 7.
+This release raises the tap comparator's sense crossing to give its input
+pair overdrive at the slow corners, binds the model to the bank's own
+netlist through a strobed block run, with the decision_instants,
+code_errors and bank_map rows and a planted bank wiring slip, and places
+the sampler bench's strobes from the sense-net crossing. The previous
+release added the real-number model, the trim search, the logic's bench,
+reset test and flow, the timing-noise estimate and the datasheet.
+
+The crossings below were run in the previous release, before the tap
+comparator changed, and were not repeated in this one.
 
 The crossings of the specification's ranges were run once, outside CI
 (`benches/crossings.toml`, `make crossings`):
