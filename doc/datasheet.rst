@@ -83,12 +83,12 @@ CCRO period T                      436 ps    690 ps    656 ps     290 ps        
 Tap spacing, 8 samples (LSB)       0.758 to  0.764 to  0.726 to   0.761 to   0.5 to 1.5    extracted core
                                    1.261     1.290     1.316      1.258
 Lock after en                      0.95 ns   1.49 ns   1.41 ns    0.64 ns    ≤ 5 ns        extracted core
-Worst error, four intervals (LSB)  0.407     0.743     0.891      0.791      ≤ 2           schematic
-Model against transistors (LSB)    1         1         1          1          ≤ 1           model, schematic
+Worst error, four intervals (LSB)  0.711     0.760     0.437      0.803      ≤ 2           schematic
+Model against transistors (LSB)    0         1         1          1          ≤ 1           model, schematic
 DNL, 4 samples (LSB)               0.260     0.512     1.000      0.274      ≤ 0.5         model
 INL, 4 samples (LSB)               0.281     0.594     1.796      0.247      ≤ 1, stretch  model
 Comparator shift, 8 samples (LSB)  0.311     0.292     0.297      0.302      ≤ 0.25        schematic
-Power at 100 MS/s                  3.22 mW   1.74 mW   1.79 mW    5.76 mW    ≤ 4 mW, typ.  schematic
+Power at 100 MS/s                  3.22 mW   1.75 mW   1.79 mW    5.76 mW    ≤ 4 mW, typ.  schematic
 ================================== ========= ========= ========== ========== ============= =================
 
 Missed limits are listed in section 10.
@@ -110,8 +110,8 @@ and to its τ-delayed copy (B) come from the tdc bench.
 ========== ======== ======== ========= =========
 Latency    typical  slow_hot slow_cold fast_cold
 ========== ======== ======== ========= =========
-A strobe   327 ps   497 ps   497 ps    232 ps
-B strobe   509 ps   785 ps   772 ps    354 ps
+A strobe   327 ps   496 ps   497 ps    232 ps
+B strobe   509 ps   784 ps   771 ps    354 ps
 ========== ======== ======== ========= =========
 
 Timing noise is an estimate from ``.noise`` (``make noise``), because ngspice has no
@@ -120,14 +120,16 @@ noise bench holds one CCRO stage at its trip point, loaded with its node's
 real loads and the extracted wiring capacitance of n_r0_s0 (11.8 fF), and
 divides its integrated output noise by the slope of its output edge. The
 period jitter takes ten such edges as independent, which ignores the
-averaging of the coupled rings and so overstates it.
+averaging of the coupled rings and so overstates it. The figures below
+come from the noise bench of this release at each corner (``signoff sim
+signoff/ridtdc.toml noise``, runs a6_noise_typical to a6_noise_fast_cold).
 
 ================================= ======== ======== ========= =========
 Estimate (noise bench)            typical  slow_hot slow_cold fast_cold
 ================================= ======== ======== ========= =========
 Node noise at the trip point      1.20 mV  1.32 mV  1.01 mV   1.09 mV
-Edge jitter                       61 fs    115 fs   75 fs     36 fs
-Period jitter                     194 fs   362 fs   236 fs    113 fs
+Edge jitter                       61 fs    114 fs   74 fs     36 fs
+Period jitter                     194 fs   361 fs   235 fs    113 fs
 Jitter over 1.5 ns, in LSB rms    0.025    0.023    0.016     0.027
 ================================= ======== ======== ========= =========
 

@@ -791,3 +791,16 @@ model's DNL is that of a bank with the latch run's latches. Not mended in
 this release: the latch timing would have to come from the bank's own
 latches, through their strobes or through their devices' draws copied to
 the latch run.
+
+57. Logic bench without the model's maps
+=========================================
+
+The first clean-clone ``.ci/run`` of this release (commit eec72f5) ended
+SIGNOFF FAIL after 38.6 minutes: the logic bench stopped with "ideal.params
+lacks parameters", because the model now reads a map from word bits to
+comparators for each half and the logic bench's file of ideal parameters
+had none. With the bench failing, the planted encoder slip could catch
+nothing either. The ideal file now carries the identity maps, and ``signoff
+sim signoff/ridtdc.toml logic`` gave 0 failures in 12 cases and 431 reads
+and no unknown output; on a copy with the encoder slip applied it gave 215
+failures.

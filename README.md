@@ -121,8 +121,8 @@ They constrain the bank words at the logic's inputs (section 2.6).
 | Corner | A strobe | B strobe |
 |---|---|---|
 | typical | 327 ps | 509 ps |
-| slow_hot | 497 ps | 785 ps |
-| slow_cold | 497 ps | 772 ps |
+| slow_hot | 496 ps | 784 ps |
+| slow_cold | 497 ps | 771 ps |
 | fast_cold | 232 ps | 354 ps |
 
 ### 2.2 CCRO core, extracted
@@ -499,41 +499,25 @@ anything but PASS or OPEN.
 ## 4. Simulation cost
 
 Each bench's time for one run is recorded below against the plan's budget
-for a run, from the `signoff sim` runs of section 2, where up to eight
-simulations shared the machine's eight cores, one core each.
+for a run, read from the run folders of the clean-clone CI run below, where
+up to eight simulations shared the machine's eight cores, one core each.
 
 | Bench | Budget a run | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| ccro (20 ns deck with its loads) | 90 s | about 36 s | about 36 s | about 36 s | about 36 s |
-| sampler (ring and strobe decks, mean of 8 samples) | 60 s | 72 s | 102 s | 102 s | 64 s |
-| tdc (whole circuit, 70 ns, then the model) | 20 min | 15.9 min | 13.8 min | 14.4 min | 17.0 min |
-| counter (104 periods, one trim code) | not budgeted | about 3 min | about 3 min | about 3 min | about 3 min |
-| logic (Icarus, no corner) | 2 min | 1.7 s | | | |
-| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 6.0 min | | | |
-| model (block runs, 131,072 model conversions) | 3 min | 3.1 to 3.3 min | 3.3 to 3.4 min | 3.1 to 3.3 min | 3.3 to 3.6 min |
-| noise (.noise of one stage) | not budgeted | 5 s | 5 s | 5 s | 5 s |
-| flow (stock OpenROAD flow, two cores) | 10 min | 5.3 min | | | |
+| ccro (20 ns deck with its loads) | 90 s | 0.5 to 0.7 min, the 36 runs of both corners' nominal and 8 samples | | | |
+| sampler (ring and strobe decks, one sample) | 60 s | 0.4 to 1.3 min over the 32 runs | | | |
+| tdc (whole circuit, 70 ns, then the model) | 20 min | 15.9 to 17.5 min over the four corners | | | |
+| counter (104 periods, one trim code) | not budgeted | 1.5 to 2.6 min over the four corners | | | |
+| logic (Icarus, no corner) | 2 min | under 0.1 min | | | |
+| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 5.7 min | | | |
+| model (bank-half and latch block runs, 131,072 model conversions) | 3 min | 4.4 to 5.9 min over the 17 runs | | | |
+| flow (stock OpenROAD flow, two cores) | 10 min | 4.9 min | | | |
 
-The tdc, model and trim times are those of the clean-clone CI run below,
-with eight simulations sharing the cores; the others come from the
-`signoff sim` runs of section 2. The 36 ccro runs (4 corners, nominal and
-8 mismatch samples) took 5.6 minutes on four cores and 21.5 CPU minutes,
-and a sampler run takes 45 to 146 s, its search needing 11 to 27 strobes.
-
-The whole `.ci/run` on a clean clone beside the project (commit f6ac1fd),
-with an empty HOME, exited 0 after 52.3 minutes of wall-clock time and
-237 CPU minutes, against 35 minutes. The ridtdc rows took 27.7 minutes
-and its planted faults 23.6 minutes, because the extra-gate fault reruns
-the dnl row's 16 model runs and they ran two at a time; the ccro
-configuration took the rest. Every corner, sample and check ran, and the
-figures equal those of section 2. The previous release's clean-clone run
-took 18.1 minutes. Commit 8baa55b, after that run, moves the trim
-search onto the model module's player and file writer and removes two
-copies of a bench's set-up; it was checked by the unit tests and one
-trim, model and noise run at typical, each with the same figures, and the
-whole `.ci/run` was not repeated on it. The 35-minute budget is missed; a model run of under a
-minute, or a tap-load fault on a shorter row, would bring it back, and
-neither is done in this release.
+These are the first clean-clone run of this release (commit eec72f5),
+which ended SIGNOFF FAIL on the logic bench ("ridtdc design failures",
+entry 57) after 38.6 minutes of wall-clock time and 230 CPU minutes
+(13,604 s user and 186 s system). The noise bench has no row and is not
+run by CI; it takes about 5 s a corner.
 
 ## 5. Open items
 
@@ -561,7 +545,7 @@ Some budgets of the plan are missed although their rows are met:
   1.5 fF.
 - A sampler bench run takes over 60 s at slow_hot (section 4).
 - A model bench run takes about 4.5 minutes with the machine full, against
-  90 s for its block runs, and the whole clean-clone CI run CI_MINUTES
+  90 s for its block runs, and the whole clean-clone CI run 38.6
   minutes against 35 (section 4).
 
 With trim code 7 the smallest counter-delay margin over the four corners
