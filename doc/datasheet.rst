@@ -73,16 +73,17 @@ are the ccro bench (extracted core, nominal and 8 mismatch samples), the
 tdc bench (whole circuit with the logic co-simulated, trim code 7), the
 sampler bench (8 samples) and the model bench (4 mismatch samples), each
 run by ``signoff sim signoff/ridtdc.toml BENCH --corner CORNER`` on this
-release.
+release; the rows of the extracted core come from the clean-clone CI run
+of commit 94de8d4, whose worst figures of the other rows equal these.
 
 ================================== ========= ========= ========== ========== ============= =================
 Figure                             typical   slow_hot  slow_cold  fast_cold  Limit         Source
 ================================== ========= ========= ========== ========== ============= =================
-LSB                                14.54 ps  23.00 ps  21.86 ps   9.66 ps    ≤ 24 ps       extracted core
-CCRO period T                      436 ps    690 ps    656 ps     290 ps                   extracted core
-Tap spacing, 8 samples (LSB)       0.758 to  0.764 to  0.726 to   0.761 to   0.5 to 1.5    extracted core
-                                   1.261     1.290     1.316      1.258
-Lock after en                      0.95 ns   1.49 ns   1.41 ns    0.64 ns    ≤ 5 ns        extracted core
+LSB                                14.53 ps  22.99 ps  21.84 ps   9.65 ps    ≤ 24 ps       extracted core
+CCRO period T                      436 ps    690 ps    655 ps     290 ps                   extracted core
+Tap spacing, 8 samples (LSB)       0.755 to  0.761 to  0.728 to   0.761 to   0.5 to 1.5    extracted core
+                                   1.265     1.287     1.314      1.259
+Lock after en                      0.95 ns   1.49 ns   1.41 ns    0.63 ns    ≤ 5 ns        extracted core
 Worst error, four intervals (LSB)  0.711     0.760     0.437      0.803      ≤ 2           schematic
 Model against transistors (LSB)    0         1         1          1          ≤ 1           model, schematic
 DNL, 4 samples (LSB)               0.260     0.512     1.000      0.274      ≤ 0.5         model

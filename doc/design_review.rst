@@ -317,8 +317,12 @@ period margin at the slow corners.
      - Budget
      - A sampler search that places its strobes from the sense-net
        crossing, the model's faults aimed at a one-run row, and the
-       planted extra gate off the dnl row.
-     - The clean-clone ``.ci/run`` and its CPU table (README, section 4).
+       planted extra gate off the dnl row, and the long single runs
+       listed first among the project's own rows. The clean-clone run
+       still took 40.4 minutes (commit 94de8d4); a model bench run stays at
+       5.0 to 6.5 minutes, all but about 20 s of it in block runs.
+     - The clean-clone ``.ci/run`` and its CPU table (README, section 4)
+       (*pending*: ci_time).
    * - D7
      - signoff extracts the core at nominal wiring capacitance at every
        corner; the kit's maximum style gives 23.76 ps at slow_hot against

@@ -804,3 +804,24 @@ nothing either. The ideal file now carries the identity maps, and ``signoff
 sim signoff/ridtdc.toml logic`` gave 0 failures in 12 cases and 431 reads
 and no unknown output; on a copy with the encoder slip applied it gave 215
 failures.
+
+58. CI past its budget with a green run
+=======================================
+
+The clean-clone ``.ci/run`` of commit 94de8d4, with an empty HOME, exited
+0 after 40.4 minutes of wall-clock time and 251.5 CPU minutes (14,885 s
+user and 205 s system), against 35: ridtdc ended SIGNOFF OPEN, ccro
+SIGNOFF PASS. Its rows took 34.2 minutes and its planted faults 4.9. Read
+from the run folders, the 17 model bench runs took 97 CPU minutes and the
+four tdc runs 78. Five of the model runs, read file by file, spent 190 to
+270 s in the ring run with the open bank and its 15 strobes, 94 to 115 s
+in the latch run and 17 to 24 s in the model conversions. The model bench's nominal run at typical (the
+bank_map row), listed after every other row, started 29.5 minutes in and
+ran alone for 5.4 minutes; with the trim row first, the trim run started
+at 20.5 minutes instead of 25.9 in the previous run (commit eec72f5, 38.6
+minutes). The bank_map row now comes second among the project's own rows.
+Eight cores give a lower bound of about 31 minutes for the rows and 5 for
+the faults, whose two bank faults each rerun the model bench at typical,
+so the budget needs a model bench of well under half its present cost
+(failures entries 38 and 45 record the attempts on the model's block
+runs).

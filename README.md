@@ -127,7 +127,7 @@ They constrain the bank words at the logic's inputs (section 2.6).
 
 ### 2.2 CCRO core, extracted
 
-`signoff sim signoff/ridtdc.toml ccro --corner typical,slow_hot,slow_cold,fast_cold -j 4`,
+The ccro bench of the clean-clone CI run of commit 94de8d4 (section 4),
 nominal devices and 8 mismatch samples a corner, with the bank's idle
 input load on every node. Taps are timed at the level of
 `sampler_reference`, one finger of each CCRO main device with its input
@@ -135,10 +135,10 @@ tied to its output, which tracks the inverter's own threshold.
 
 | Corner | LSB (T) | Tap spacing, nominal | Tap spacing, 8 samples | Lock | CCRO power |
 |---|---|---|---|---|---|
-| typical | 14.54 ps (436 ps) | 0.917 to 1.088 LSB | 0.758 to 1.261 LSB | 0.95 ns | 2.18 mW |
-| slow_hot | 23.00 ps (690 ps) | 0.940 to 1.064 LSB | 0.764 to 1.290 LSB | 1.49 ns | 1.10 mW |
-| slow_cold | 21.86 ps (656 ps) | 0.931 to 1.075 LSB | 0.726 to 1.316 LSB | 1.41 ns | 1.14 mW |
-| fast_cold | 9.66 ps (290 ps) | 0.907 to 1.098 LSB | 0.761 to 1.258 LSB | 0.64 ns | 4.07 mW |
+| typical | 14.53 ps (436 ps) | 0.913 to 1.091 LSB | 0.755 to 1.265 LSB | 0.95 ns | 2.18 mW |
+| slow_hot | 22.99 ps (690 ps) | 0.937 to 1.067 LSB | 0.761 to 1.287 LSB | 1.49 ns | 1.10 mW |
+| slow_cold | 21.84 ps (655 ps) | 0.933 to 1.073 LSB | 0.728 to 1.314 LSB | 1.41 ns | 1.14 mW |
+| fast_cold | 9.65 ps (290 ps) | 0.902 to 1.103 LSB | 0.761 to 1.259 LSB | 0.63 ns | 4.08 mW |
 
 The lsb, tap spacing and lock rows are met at every corner. `make
 ccro-mismatch` (32 samples at typical, on the schematic before the core
@@ -189,20 +189,20 @@ entry 43 records the wider latch input pair that was tried and taken out.
 
 ### 2.4 Counter path
 
-`signoff sim signoff/ridtdc.toml counter --corner
-typical,slow_hot,slow_cold,fast_cold -j 4` runs the CCRO, counter_mux and
-johnson_counter with their sampler loads for 104 periods at trim code 7.
-τc runs from the rise of n_r0_s0 to each count bit change, folded into one
-period; the path is the same delay before folding.
+The counter bench of the same CI run runs the CCRO, counter_mux and
+johnson_counter with their sampler loads for 104 periods at trim code 7
+(`make counter` runs it at all 8 codes). τc runs from the rise of n_r0_s0
+to each count bit change, folded into one period; the path is the same
+delay before folding.
 
 | Corner | τc | Node to count bits | cnt_clk edge | States in order | Counter path power |
 |---|---|---|---|---|---|
-| typical | 4.97 to 5.22 LSB | 32.0 to 32.3 LSB | 43.8 ps (0.100 T) | 105 | 569 µW |
-| slow_hot | 5.26 to 5.64 LSB | 32.3 to 32.7 LSB | 64.2 ps (0.093 T) | 103 | 282 µW |
-| slow_cold | 7.45 to 8.45 LSB | 34.4 to 35.4 LSB | 56.5 ps (0.086 T) | 109 | 295 µW |
-| fast_cold | 5.02 to 5.35 LSB | 32.1 to 32.4 LSB | 31.6 ps (0.109 T) | 106 | 1073 µW |
+| typical | 4.98 to 5.24 LSB | 32.1 to 32.3 LSB | 43.8 ps (0.101 T) | 105 | 569 µW |
+| slow_hot | 5.26 to 5.65 LSB | 32.3 to 32.7 LSB | 64.2 ps (0.093 T) | 103 | 282 µW |
+| slow_cold | 7.45 to 8.45 LSB | 34.4 to 35.4 LSB | 56.5 ps (0.086 T) | 109 | 296 µW |
+| fast_cold | 5.05 to 5.37 LSB | 32.1 to 32.4 LSB | 31.5 ps (0.109 T) | 106 | 1074 µW |
 
-The counter bench reads τc 0.35 to 0.41 LSB later than the whole
+The counter bench reads τc 0.36 to 0.44 LSB later than the whole
 converter's run at typical (section 2.1); the margin rows use the latter.
 Each code step moves τc by about 2 LSB.
 
@@ -499,25 +499,36 @@ anything but PASS or OPEN.
 ## 4. Simulation cost
 
 Each bench's time for one run is recorded below against the plan's budget
-for a run, read from the run folders of the clean-clone CI run below, where
-up to eight simulations shared the machine's eight cores, one core each.
+for a run, read from the run folders (first file to last) of the
+clean-clone CI run of commit 94de8d4, where up to eight simulations shared
+the machine's eight cores, one core each.
 
 | Bench | Budget a run | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| ccro (20 ns deck with its loads) | 90 s | 0.5 to 0.7 min, the 36 runs of both corners' nominal and 8 samples | | | |
-| sampler (ring and strobe decks, one sample) | 60 s | 0.4 to 1.3 min over the 32 runs | | | |
-| tdc (whole circuit, 70 ns, then the model) | 20 min | 15.9 to 17.5 min over the four corners | | | |
-| counter (104 periods, one trim code) | not budgeted | 1.5 to 2.6 min over the four corners | | | |
+| ccro (20 ns deck with its loads), nominal and 8 samples | 90 s | 0.5 to 0.6 min | 0.4 to 0.5 min | 0.4 to 0.5 min | 0.6 min |
+| sampler (ring and strobe decks), 8 samples | 60 s | 0.7 to 1.0 min | 0.9 to 1.4 min | 0.8 to 1.2 min | 0.5 to 1.0 min |
+| tdc (whole circuit, 70 ns, then the model's block runs and the model) | 20 min | 19.6 min | 18.7 min | 18.8 min | 20.7 min |
+| counter (104 periods, one trim code) | not budgeted | 2.6 min | 3.3 min | 3.4 min | 2.1 min |
+| model (ring and latch block runs, 131,072 model conversions), 4 samples | 90 s for the block runs | 5.0 min, 5.4 min nominal | 5.7 to 6.0 min | 6.3 to 6.5 min | 5.5 to 6.0 min |
+| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 8.7 min | | | |
 | logic (Icarus, no corner) | 2 min | under 0.1 min | | | |
-| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 5.7 min | | | |
-| model (bank-half and latch block runs, 131,072 model conversions) | 3 min | 4.4 to 5.9 min over the 17 runs | | | |
-| flow (stock OpenROAD flow, two cores) | 10 min | 4.9 min | | | |
+| flow (stock OpenROAD flow, two cores) | 10 min | 5.5 min | | | |
 
-These are the first clean-clone run of this release (commit eec72f5),
-which ended SIGNOFF FAIL on the logic bench ("ridtdc design failures",
-entry 57) after 38.6 minutes of wall-clock time and 230 CPU minutes
-(13,604 s user and 186 s system). The noise bench has no row and is not
-run by CI; it takes about 5 s a corner.
+That run exited 0 after 40.4 minutes of wall-clock time and 251.5 CPU
+minutes (14,885 s user and 205 s system), with ridtdc SIGNOFF OPEN and
+ccro SIGNOFF PASS, against 35 minutes. The ridtdc rows took 34.2 minutes
+and its planted faults 4.9. The worst figure of every row equals that of
+section 2, and the tables of sections 2.2 and 2.4 are taken from this run.
+The four tdc runs started first and ran alongside the model runs; the model bench's
+nominal run at typical (bank_map row) started last and ran alone for its
+last 4.6 minutes, so the bank_map row is now listed second among the
+project's own rows ("ridtdc design failures", entry 58). Five of the model
+runs, read file by file, spent 190 to 270 s in the ring run, 94 to 115 s
+in the latch run and 17 to 24 s in the model conversions. The noise bench
+has no row and CI does not run it; it takes a few seconds a corner. The
+first clean-clone run of this release (commit eec72f5) took 38.6 minutes
+and 230 CPU minutes and ended SIGNOFF FAIL on the logic bench ("ridtdc
+design failures", entry 57); there the tdc runs took 15.9 to 17.5 minutes.
 
 ## 5. Open items
 
@@ -543,10 +554,11 @@ Some budgets of the plan are missed although their rows are met:
   203 ps at slow_cold against 120 ps.
 - The bank's idle load on a node is up to 1.53 fF at fast_cold against
   1.5 fF.
-- A sampler bench run takes over 60 s at slow_hot (section 4).
-- A model bench run takes about 4.5 minutes with the machine full, against
-  90 s for its block runs, and the whole clean-clone CI run 38.6
-  minutes against 35 (section 4).
+- A sampler bench run takes up to 1.4 minutes against 60 s, a model bench
+  run 5.0 to 6.5 minutes against 90 s for its block runs, the tdc run at
+  fast_cold 20.7 minutes against 20 with the machine full, and the whole
+  clean-clone CI run 40.4 minutes against 35 (section 4). These stand in
+  `signoff/pending` as ci_time.
 
 With trim code 7 the smallest counter-delay margin over the four corners
 is τ − m − τc = 2.28 LSB at slow_cold, and 1.16 LSB in one mismatch sample
