@@ -319,8 +319,8 @@ period margin at the slow corners.
        crossing, the model's faults aimed at a one-run row, and the
        planted extra gate off the dnl row, and the long single runs
        listed first among the project's own rows. The clean-clone run
-       still took 40.4 minutes (commit 94de8d4); a model bench run stays at
-       5.0 to 6.5 minutes, all but about 20 s of it in block runs.
+       still took 39.3 minutes (commit acdd854); a model bench run stays at
+       5.0 to 7.2 minutes, all but about 20 s of it in block runs.
      - The clean-clone ``.ci/run`` and its CPU table (README, section 4)
        (*pending*: ci_time).
    * - D7

@@ -825,3 +825,13 @@ the faults, whose two bank faults each rerun the model bench at typical,
 so the budget needs a model bench of well under half its present cost
 (failures entries 38 and 45 record the attempts on the model's block
 runs).
+
+The clean-clone run of commit acdd854, with that order, exited 0 after
+39.3 minutes and 269.8 CPU minutes. The nominal model run now started at
+22.3 minutes beside the trim run, and the 32 sampler runs, listed after
+the counter rows, ran last and ended the rows at 33.1 minutes. Every run
+took 5 to 15 % longer than in the run before (tdc 19.9 to 22.2 minutes,
+model 5.4 to 7.2), so the rows took 32.4 minutes against 34.2 and the
+faults 5.6 against 4.9. The order is not what is left: the runs need
+about 270 CPU minutes, 33 minutes on eight cores, and the budget stays
+missed (*pending*: ci_time).

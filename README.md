@@ -500,35 +500,45 @@ anything but PASS or OPEN.
 
 Each bench's time for one run is recorded below against the plan's budget
 for a run, read from the run folders (first file to last) of the
-clean-clone CI run of commit 94de8d4, where up to eight simulations shared
+clean-clone CI run of commit acdd854, where up to eight simulations shared
 the machine's eight cores, one core each.
 
 | Bench | Budget a run | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| ccro (20 ns deck with its loads), nominal and 8 samples | 90 s | 0.5 to 0.6 min | 0.4 to 0.5 min | 0.4 to 0.5 min | 0.6 min |
-| sampler (ring and strobe decks), 8 samples | 60 s | 0.7 to 1.0 min | 0.9 to 1.4 min | 0.8 to 1.2 min | 0.5 to 1.0 min |
-| tdc (whole circuit, 70 ns, then the model's block runs and the model) | 20 min | 19.6 min | 18.7 min | 18.8 min | 20.7 min |
-| counter (104 periods, one trim code) | not budgeted | 2.6 min | 3.3 min | 3.4 min | 2.1 min |
-| model (ring and latch block runs, 131,072 model conversions), 4 samples | 90 s for the block runs | 5.0 min, 5.4 min nominal | 5.7 to 6.0 min | 6.3 to 6.5 min | 5.5 to 6.0 min |
-| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 8.7 min | | | |
+| ccro (20 ns deck with its loads), nominal and 8 samples | 90 s | 0.5 min | 0.4 to 0.5 min | 0.4 to 0.5 min | 0.5 to 0.6 min |
+| sampler (ring and strobe decks), 8 samples | 60 s | 0.8 to 1.2 min | 1.0 to 1.6 min | 0.7 to 1.2 min | 0.4 to 0.9 min |
+| tdc (whole circuit, 70 ns, then the model's block runs and the model) | 20 min | 21.2 min | 19.9 min | 20.5 min | 22.2 min |
+| counter (104 periods, one trim code) | not budgeted | 2.7 min | 3.2 min | 3.7 min | 2.0 min |
+| model (ring and latch block runs, 131,072 model conversions), 4 samples | 90 s for the block runs | 5.4 to 5.6 min, 5.8 min nominal | 6.9 to 7.2 min | 6.3 to 6.6 min | 5.8 to 6.1 min |
+| trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 9.4 min | | | |
 | logic (Icarus, no corner) | 2 min | under 0.1 min | | | |
-| flow (stock OpenROAD flow, two cores) | 10 min | 5.5 min | | | |
+| flow (stock OpenROAD flow, two cores) | 10 min | 5.6 min | | | |
 
-That run exited 0 after 40.4 minutes of wall-clock time and 251.5 CPU
-minutes (14,885 s user and 205 s system), with ridtdc SIGNOFF OPEN and
-ccro SIGNOFF PASS, against 35 minutes. The ridtdc rows took 34.2 minutes
-and its planted faults 4.9. The worst figure of every row equals that of
-section 2, and the tables of sections 2.2 and 2.4 are taken from this run.
-The four tdc runs started first and ran alongside the model runs; the model bench's
-nominal run at typical (bank_map row) started last and ran alone for its
-last 4.6 minutes, so the bank_map row is now listed second among the
-project's own rows ("ridtdc design failures", entry 58). Five of the model
-runs, read file by file, spent 190 to 270 s in the ring run, 94 to 115 s
-in the latch run and 17 to 24 s in the model conversions. The noise bench
-has no row and CI does not run it; it takes a few seconds a corner. The
-first clean-clone run of this release (commit eec72f5) took 38.6 minutes
-and 230 CPU minutes and ended SIGNOFF FAIL on the logic bench ("ridtdc
-design failures", entry 57); there the tdc runs took 15.9 to 17.5 minutes.
+That run, with an empty HOME, exited 0 after 39.3 minutes of wall-clock
+time and 269.8 CPU minutes (15,981 s user and 208 s system), with ridtdc
+SIGNOFF OPEN and ccro SIGNOFF PASS, against 35 minutes. The ridtdc rows
+took 32.4 minutes and its planted faults 5.6, of which the two bank faults
+each rerun the model bench at typical. The worst figure of every row, and
+the counter bench's largest τc and power at each corner, equal those of the
+run of commit 94de8d4, from which the tables of sections 2.2 and 2.4 are
+taken (its run folders were not kept to compare the rest), and the worst
+figure of every row equals that of section 2.
+
+The run of commit 94de8d4 took 40.4 minutes and 251.5 CPU minutes. There
+the model bench's nominal run at typical (bank_map row), listed after
+every other row, started last and ran alone for its last 4.6 minutes; in
+the run of commit acdd854 it is listed second among the project's own
+rows and the sampler runs, last now, end the rows at 33.1 minutes, while
+every run took 5 to 15 % longer than in the run before ("ridtdc design
+failures", entry 58). The 17 model runs take 97 to 106 CPU minutes, the
+four tdc runs 78 to 84, and eight cores give the rows alone a lower bound
+of about 33 minutes. Five of the model runs of commit 94de8d4, read file
+by file, spent 190 to 270 s in the ring run, 94 to 115 s in the latch run
+and 17 to 24 s in the model conversions. The noise bench has no row and CI
+does not run it; it takes a few seconds a corner. The first clean-clone
+run of this release (commit eec72f5) took 38.6 minutes and 230 CPU
+minutes and ended SIGNOFF FAIL on the logic bench ("ridtdc design
+failures", entry 57); there the tdc runs took 15.9 to 17.5 minutes.
 
 ## 5. Open items
 
@@ -554,10 +564,10 @@ Some budgets of the plan are missed although their rows are met:
   203 ps at slow_cold against 120 ps.
 - The bank's idle load on a node is up to 1.53 fF at fast_cold against
   1.5 fF.
-- A sampler bench run takes up to 1.4 minutes against 60 s, a model bench
-  run 5.0 to 6.5 minutes against 90 s for its block runs, the tdc run at
-  fast_cold 20.7 minutes against 20 with the machine full, and the whole
-  clean-clone CI run 40.4 minutes against 35 (section 4). These stand in
+- A sampler bench run takes up to 1.6 minutes against 60 s, a model bench
+  run 5.4 to 7.2 minutes against 90 s for its block runs, a tdc run up to
+  22.2 minutes against 20 with the machine full, and the whole clean-clone
+  CI run 39.3 minutes against 35 (section 4). These stand in
   `signoff/pending` as ci_time.
 
 With trim code 7 the smallest counter-delay margin over the four corners
