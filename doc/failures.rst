@@ -835,3 +835,8 @@ model 5.4 to 7.2), so the rows took 32.4 minutes against 34.2 and the
 faults 5.6 against 4.9. The order is not what is left: the runs need
 about 270 CPU minutes, 33 minutes on eight cores, and the budget stays
 missed (*pending*: ci_time).
+
+The run of commit 28dae52, the same runs, took 33.4 minutes and 230.4 CPU
+minutes, 15 % less CPU time, so the machine's speed moves the whole run by
+more than the order does. The budget is met in one of the three runs and
+the model and sampler benches' budgets in none.

@@ -524,6 +524,15 @@ run of commit 94de8d4, from which the tables of sections 2.2 and 2.4 are
 taken (its run folders were not kept to compare the rest), and the worst
 figure of every row equals that of section 2.
 
+The same command on commit 28dae52, which changes only documents and a
+pending reason, exited 0 after 33.4 minutes and 230.4 CPU minutes (13,635
+s user and 190 s system), with the same verdicts and the same figure for
+every row: the rows took 27.7 minutes and the faults 4.5, with the model
+runs at 4.7 to 5.9 minutes, the tdc runs at 17.8 to 19.5 and the sampler
+runs at 0.4 to 1.2. The same runs thus took 15 % less CPU time than on
+commit acdd854, so the whole run's time on this machine lies between 33
+and 41 minutes, and the budget is met in one of the three green runs.
+
 The run of commit 94de8d4 took 40.4 minutes and 251.5 CPU minutes. There
 the model bench's nominal run at typical (bank_map row), listed after
 every other row, started last and ran alone for its last 4.6 minutes; in
@@ -567,7 +576,7 @@ Some budgets of the plan are missed although their rows are met:
 - A sampler bench run takes up to 1.6 minutes against 60 s, a model bench
   run 5.4 to 7.2 minutes against 90 s for its block runs, a tdc run up to
   22.2 minutes against 20 with the machine full, and the whole clean-clone
-  CI run 39.3 minutes against 35 (section 4). These stand in
+  CI run 33.4 to 40.4 minutes against 35 (section 4). These stand in
   `signoff/pending` as ci_time.
 
 With trim code 7 the smallest counter-delay margin over the four corners
