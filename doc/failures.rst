@@ -840,3 +840,6 @@ The run of commit 28dae52, the same runs, took 33.4 minutes and 230.4 CPU
 minutes, 15 % less CPU time, so the machine's speed moves the whole run by
 more than the order does. The budget is met in one of the three runs and
 the model and sampler benches' budgets in none.
+
+With the sampler row also listed beside the trim row (commit f33d6eb),
+the clean-clone run took 36.8 minutes and 246.3 CPU minutes.

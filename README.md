@@ -533,6 +533,12 @@ runs at 0.4 to 1.2. The same runs thus took 15 % less CPU time than on
 commit acdd854, so the whole run's time on this machine lies between 33
 and 41 minutes, and the budget is met in one of the three green runs.
 
+The last clean-clone run, of commit f33d6eb (the sampler row now listed
+beside the trim and bank_map rows), exited 0 after 36.8 minutes and 246.3
+CPU minutes (14,578 s user and 202 s system), with the same verdicts and
+worst figures; its rows took 30.6 minutes and its faults 5.1. The 35
+minutes are missed in that run.
+
 The run of commit 94de8d4 took 40.4 minutes and 251.5 CPU minutes. There
 the model bench's nominal run at typical (bank_map row), listed after
 every other row, started last and ran alone for its last 4.6 minutes; in
@@ -576,7 +582,7 @@ Some budgets of the plan are missed although their rows are met:
 - A sampler bench run takes up to 1.6 minutes against 60 s, a model bench
   run 5.4 to 7.2 minutes against 90 s for its block runs, a tdc run up to
   22.2 minutes against 20 with the machine full, and the whole clean-clone
-  CI run 33.4 to 40.4 minutes against 35 (section 4). These stand in
+  CI run 33.4 to 40.4 minutes against 35, 36.8 in the last (section 4). These stand in
   `signoff/pending` as ci_time.
 
 With trim code 7 the smallest counter-delay margin over the four corners
