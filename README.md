@@ -513,6 +513,7 @@ the machine's eight cores, one core each.
 | trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 9.4 min | | | |
 | logic (Icarus, no corner) | 2 min | under 0.1 min | | | |
 | flow (stock OpenROAD flow, two cores) | 10 min | 5.6 min | | | |
+| whole `.ci/run` on a clean clone, last run (commit f33d6eb) | 35 min | 36.8 min wall, 246.3 CPU min | | | |
 
 That run, with an empty HOME, exited 0 after 39.3 minutes of wall-clock
 time and 269.8 CPU minutes (15,981 s user and 208 s system), with ridtdc
