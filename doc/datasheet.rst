@@ -50,18 +50,26 @@ below.
 ============== ========= ====================================================
 Pin            Direction Function
 ============== ========= ====================================================
-start, stop    in        interval edges, rising, 50 ohm source, 50 ps edges
+start, stop    in        interval edges, rising, 50 ohm source, 50 ps edges,
+                         high for at least 3 ns
 en             in        CCRO enable; the counter is cleared while low
 trim[2:0]      in        counter-delay selection, set once at test
 clk            in        100 MHz reference, rising edge 0.5 to 5 ns before start
 rst_n          in        asynchronous reset, synchronous release
 code[8:0]      out       (φstop − φstart) mod 300, in LSB
 valid          out       exactly one start and one stop in the code's period
-vddo           supply    CCRO, tap buffers, selection and counter, 1.2 V
-vdda           supply    pulse generator, τ delay and sampling bank, 1.2 V
-vddd           supply    logic, 1.2 V
+vddo           supply    CCRO, tap buffers, selection and counter,
+                         1.08 to 1.32 V, one supply with the other two
+vdda           supply    pulse generator, τ delay and sampling bank,
+                         1.08 to 1.32 V, one supply with the other two
+vddd           supply    logic, 1.08 to 1.32 V, one supply with the other two
 vssa           supply    ground
 ============== ========= ====================================================
+
+vddo, vdda and vddd must be connected to one supply, because τ on vdda must
+track the CCRO and counter on vddo. A vdda well above vddo at the slow, cold
+corner lets sample B read the old count, and the conversion fails by a whole
+period.
 
 4. Electrical characteristics
 =============================
@@ -76,21 +84,23 @@ run by ``signoff sim signoff/ridtdc.toml BENCH --corner CORNER`` on this
 release; the rows of the extracted core come from the clean-clone CI run
 of commit 94de8d4, whose worst figures of the other rows equal these.
 
-================================== ========= ========= ========== ========== ============= =================
+================================== ========= ========= ========== ========== ============= ==================
 Figure                             typical   slow_hot  slow_cold  fast_cold  Limit         Source
-================================== ========= ========= ========== ========== ============= =================
+================================== ========= ========= ========== ========== ============= ==================
 LSB                                14.53 ps  22.99 ps  21.84 ps   9.65 ps    ≤ 24 ps       extracted core
 CCRO period T                      436 ps    690 ps    655 ps     290 ps                   extracted core
 Tap spacing, 8 samples (LSB)       0.755 to  0.761 to  0.728 to   0.761 to   0.5 to 1.5    extracted core
                                    1.265     1.287     1.314      1.259
 Lock after en                      0.95 ns   1.49 ns   1.41 ns    0.63 ns    ≤ 5 ns        extracted core
 Worst error, four intervals (LSB)  0.711     0.760     0.437      0.803      ≤ 2           schematic
-Model against transistors (LSB)    0         1         1          1          ≤ 1           model, schematic
+Model against transistors (LSB)    0         1         1          1          ≤ 1           model on the whole
+                                                                                             run's node times,
+                                                                                             period and τc
 DNL, 4 samples (LSB)               0.260     0.512     1.000      0.274      ≤ 0.5         model
 INL, 4 samples (LSB)               0.281     0.594     1.796      0.247      ≤ 1, stretch  model
 Comparator shift, 8 samples (LSB)  0.311     0.292     0.297      0.302      ≤ 0.25        schematic
 Power at 100 MS/s                  3.22 mW   1.75 mW   1.79 mW    5.76 mW    ≤ 4 mW, typ.  schematic
-================================== ========= ========= ========== ========== ============= =================
+================================== ========= ========= ========== ========== ============= ==================
 
 Missed limits are listed in section 10.
 
@@ -104,6 +114,10 @@ so code and valid appear two clk periods after the period that held the
 edges. valid is low for the first whole clk period after en rises and
 after rst_n is released, and for any period without exactly one start and
 one stop.
+
+Start and stop must each stay high for at least 3 ns, as in every
+whole-converter run. The sampler clock follows the input, so a pulse
+shorter than the gating window cuts the window and the conversion fails.
 
 The strobe latencies from a source edge to its half's sampler clock (A)
 and to its τ-delayed copy (B) come from the tdc bench.
@@ -220,3 +234,8 @@ the search                                        counter window 2 LSB apart
 
 INL is a stretch limit and is missed at slow_cold (1.796 LSB), where the
 counter coherence errors widen the histogram's span.
+
+The model's agreement with its tap delays, period and counter delay from
+block runs is not built. The model_agreement row gives the model the whole
+run's node times, period, τc, τ and strobe latencies. This part stands in
+the pending list.

@@ -247,7 +247,7 @@ The review of the first cut found six faults, C1 to C6.
 ==============================================
 
 The review of the release with the drawn core, the model and the logic
-found seven faults, D1 to D7. D2, D4, D5 and D7 are covered by the next
+found seven faults, D1 to D7. D2, D4 and D7 are covered by the next
 release, which judges coherence in the bank's own frame and buys back
 period margin at the slow corners.
 
@@ -305,11 +305,11 @@ period margin at the slow corners.
      - Revised wiring estimate and period margin bought back in the core.
      - Next release.
    * - D5
-     - The τ chains run on vdda and the ring and counter on vddo, and no
-       run or datasheet line bounds their difference.
-     - Risks coherence once the supplies differ
-     - τ chains on vddo, or a stated bound with a crossing at both signs.
-     - Next release.
+     - τ on vdda had no bound against the ring and counter on vddo.
+     - Breaks the intervals row
+     - One supply for vddo, vdda and vddd.
+     - "ridtdc time-to-digital converter datasheet", section 3. No bench
+       splits the supplies.
    * - D6
      - The clean-clone CI took 52.3 minutes against 35. A model run took
        3.2 minutes and the dnl row runs it 16 times, and the planted

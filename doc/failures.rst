@@ -843,3 +843,30 @@ the model and sampler benches' budgets in none.
 
 With the sampler row also listed beside the trim row (commit f33d6eb),
 the clean-clone run took 36.8 minutes and 246.3 CPU minutes.
+
+59. A whole period off with vdda above vddo
+===========================================
+
+A whole-converter run outside the project's benches, at ss and −40 °C with
+vddo at the bottom of the supply range and vdda and vddd at its top,
+converted some intervals a whole period off. The τ chains run on vdda and
+speed up, while the CCRO and the counter path, which set the LSB and τc,
+stay on the slower vddo. τ in LSB then falls toward τc, and for an edge
+just after phase 0 sample B is taken before the count has changed. The
+opposite split, at ff and 125 °C, converted right. Not mended in the
+circuit: the datasheet ("ridtdc time-to-digital converter datasheet",
+section 3) requires vddo, vdda and vddd to be one supply. Every bench of
+the project holds the supplies at one value, so none of them runs this
+case.
+
+60. Short start and stop pulses
+===============================
+
+Whole-converter runs outside the project's benches, at slow_cold with start
+and stop each high for less than the gating window, converted no interval
+right. The window is the NAND of the input and its delayed copy, and the
+sampler clock follows the input level (entry 13), so a short pulse cuts
+both the window and the clock. Not mended in the circuit: the datasheet
+("ridtdc time-to-digital converter datasheet", section 5) requires start
+and stop to stay high for at least 3 ns, as every whole-converter run of
+the project does.

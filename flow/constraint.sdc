@@ -28,8 +28,11 @@ set_multicycle_path -hold 1 -from [get_clocks clk] -to [get_clocks {start stop}]
 # Each word changes once a conversion, after its own edge, and holds until the
 # same edge of the next. Earliest change, a tap or counter A bit at fast_cold:
 # strobe latency 232 ps (README 2.1) and clock to q 68 ps (README 2.3).
-# Latest change, a counter B bit at slow_cold: B strobe latency 772 ps
-# (README 2.1) and clock to q 203 ps (README 2.3).
+# For a comparator that decides away from balance, a word changes at most
+# 0.975 ns after its edge (B strobe 771 ps and clock to q 203 ps at
+# slow_cold). A comparator that samples its node or count bit while it
+# switches resolves later, past 0.975 ns at slow_hot and slow_cold, so the
+# maximum input delay below does not bound every word bit.
 set_input_delay -clock start -min 0.300 [get_ports {start_word[*]}]
 set_input_delay -clock start -max 0.975 [get_ports {start_word[*]}]
 set_input_delay -clock stop  -min 0.300 [get_ports {stop_word[*]}]

@@ -18,9 +18,11 @@ extraction (capacitance only). The other blocks are schematics with
 estimated wire loads, and the wiring from the core's edge to the bank is an
 estimate until the bank is drawn (`circuits/wire_loads.spice`). The whole
 converter, as transistors with its logic in the loop, converts the four
-intervals at the four corners of the sign-off, and a real-number model
-fed by block runs at each corner agrees with it within 1 LSB (section
-2.8). The logic passes its own bench and reset test around the model
+intervals at the four corners of the sign-off, and the real-number model,
+given the whole run's node times, period and counter delays with the
+comparators' shifts from block runs, agrees with it within 1 LSB (section
+2.8). Its agreement with every parameter from block runs is not measured.
+The logic passes its own bench and reset test around the model
 (section 2.5), and the stock OpenROAD flow hardens it clean and with
 positive slack at both corners (section 2.6). The datasheet is
 `doc/datasheet.rst`. The model takes the map from taps to word bits from
@@ -50,6 +52,10 @@ margins do not allow (section 5).
 
 The blocks and their files are listed below. The CCRO and the counter path
 run from `vddo`, every other analog block from `vdda`, with a common `vssa`.
+`vddo`, `vdda` and `vddd` must be connected to one supply, because τ on
+`vdda` must track the CCRO and counter on `vddo`. A `vdda` well above
+`vddo` at the slow, cold corner lets sample B read the old count, and the
+conversion fails by a whole period.
 
 | Block | File | Function |
 |---|---|---|
@@ -291,9 +297,13 @@ clk runs at 100 MHz. start and stop are clocks of the same period whose
 source latency spans 0.5 to 5 ns and 0.5 to 6.5 ns after clk, so setup is
 checked at the late edge and hold at the early one. A bank word changes
 once a conversion, at least 0.300 ns after its edge (A strobe 232 ps and
-clock to q 68 ps at fast_cold) and at most 0.975 ns after it (B strobe
-772 ps and clock to q 203 ps at slow_cold). en and rst_n arrive 0.1 to
-2 ns after clk, and code and valid are due 2 ns before the next edge.
+clock to q 68 ps at fast_cold). For a comparator that decides away from
+balance, a word changes at most 0.975 ns after its edge (B strobe 771 ps
+and clock to q 203 ps at slow_cold). A comparator that samples its node or
+count bit while it switches resolves later, past 0.975 ns at slow_hot and
+slow_cold, so the flow's maximum input delay of the words does not bound
+every word bit. en and rst_n arrive 0.1 to 2 ns after clk, and code and
+valid are due 2 ns before the next edge.
 
 `signoff sim signoff/ridtdc.toml flow --corner typical` gave the figures
 below, each the worst over the design.
@@ -564,9 +574,12 @@ dnl row is missed at slow_hot and slow_cold, the decision_instants row at
 slow_hot, slow_cold and fast_cold, and the code_errors row at slow_cold
 (section 2.8). The trim_committed row is missed because the trim search
 and the counter-delay margin rows place the counter's window 2 LSB apart
-(section 2.7). The planted extra-gate fault is aimed at the bank_map row,
-which it cannot fail ("ridtdc design failures", entry 37). The crossings
-of the specification's ranges were run in part (section 6).
+(section 2.7). The model's agreement with its tap delays, period and
+counter delay from block runs is not built, because the model_agreement
+row gives the model the whole run's node times, period, τc, τ and strobe
+latencies (section 2.8). The planted extra-gate fault is aimed at the
+bank_map row, which it cannot fail ("ridtdc design failures", entry 37).
+The crossings of the specification's ranges were run in part (section 6).
 
 Some budgets of the plan are missed although their rows are met:
 
