@@ -523,7 +523,7 @@ the machine's eight cores, one core each.
 | trim (eight codes in one run, block runs, 7,200 model conversions) | not budgeted | 9.4 min | | | |
 | logic (Icarus, no corner) | 2 min | under 0.1 min | | | |
 | flow (stock OpenROAD flow, two cores) | 10 min | 5.6 min | | | |
-| whole `.ci/run` on a clean clone, last run (commit f33d6eb) | 35 min | 36.8 min wall, 246.3 CPU min | | | |
+| whole `.ci/run` on a clean clone, last run (commit 00386e0) | 35 min | 46.5 min wall, 310.1 CPU min | | | |
 
 That run, with an empty HOME, exited 0 after 39.3 minutes of wall-clock
 time and 269.8 CPU minutes (15,981 s user and 208 s system), with ridtdc
@@ -541,14 +541,22 @@ s user and 190 s system), with the same verdicts and the same figure for
 every row: the rows took 27.7 minutes and the faults 4.5, with the model
 runs at 4.7 to 5.9 minutes, the tdc runs at 17.8 to 19.5 and the sampler
 runs at 0.4 to 1.2. The same runs thus took 15 % less CPU time than on
-commit acdd854, so the whole run's time on this machine lies between 33
-and 41 minutes, and the budget is met in one of the three green runs.
+commit acdd854, so the machine's speed moves the whole run by more than
+the order of the rows does.
 
-The last clean-clone run, of commit f33d6eb (the sampler row now listed
-beside the trim and bank_map rows), exited 0 after 36.8 minutes and 246.3
-CPU minutes (14,578 s user and 202 s system), with the same verdicts and
-worst figures; its rows took 30.6 minutes and its faults 5.1. The 35
-minutes are missed in that run.
+The clean-clone run of commit f33d6eb (the sampler row now listed beside
+the trim and bank_map rows) exited 0 after 36.8 minutes and 246.3 CPU
+minutes (14,578 s user and 202 s system), with the same verdicts and worst
+figures; its rows took 30.6 minutes and its faults 5.1.
+
+The last clean-clone run, of commit 00386e0, which changes only documents,
+comments and `signoff/pending`, exited 0 after 46.5 minutes and 310.1 CPU
+minutes (18,368 s user and 239 s system), with ridtdc SIGNOFF OPEN, ccro
+SIGNOFF PASS and the same worst figure for every row. Its rows took 38.7
+minutes and its faults 6.5, with the tdc runs at 23.6 to 26.3 minutes, the
+model runs at 6.5 to 8.4 and the sampler runs at 0.5 to 1.5, each bench
+about a fifth slower than in the run of commit acdd854. The budget is met
+in one of the five green clean-clone runs.
 
 The run of commit 94de8d4 took 40.4 minutes and 251.5 CPU minutes. There
 the model bench's nominal run at typical (bank_map row), listed after
@@ -594,10 +602,10 @@ Some budgets of the plan are missed although their rows are met:
 - The bank's idle load on a node is up to 1.53 fF at fast_cold against
   1.5 fF.
 - A sampler bench run takes up to 1.6 minutes against 60 s, a model bench
-  run 5.4 to 7.2 minutes against 90 s for its block runs, a tdc run up to
-  22.2 minutes against 20 with the machine full, and the whole clean-clone
-  CI run 33.4 to 40.4 minutes against 35, 36.8 in the last (section 4). These stand in
-  `signoff/pending` as ci_time.
+  run 4.7 to 8.4 minutes against 90 s for its block runs, a tdc run up to
+  26.3 minutes against 20 with the machine full, and the whole clean-clone
+  CI run 33.4 to 46.5 minutes against 35, 46.5 in the last (section 4).
+  These stand in `signoff/pending` as ci_time.
 
 With trim code 7 the smallest counter-delay margin over the four corners
 is τ − m − τc = 2.28 LSB at slow_cold, and 1.16 LSB in one mismatch sample
