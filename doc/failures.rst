@@ -844,8 +844,8 @@ the model and sampler benches' budgets in none.
 With the sampler row also listed beside the trim row (commit f33d6eb),
 the clean-clone run took 36.8 minutes and 246.3 CPU minutes. The run of
 commit 00386e0, with no bench changed, took 46.5 minutes and 310.1 CPU
-minutes, every bench about a fifth slower than in the run of commit
-acdd854.
+minutes, the tdc and model runs each about a fifth longer than in the
+run of commit acdd854.
 
 59. A whole period off with vdda above vddo
 ===========================================

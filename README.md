@@ -554,9 +554,9 @@ comments and `signoff/pending`, exited 0 after 46.5 minutes and 310.1 CPU
 minutes (18,368 s user and 239 s system), with ridtdc SIGNOFF OPEN, ccro
 SIGNOFF PASS and the same worst figure for every row. Its rows took 38.7
 minutes and its faults 6.5, with the tdc runs at 23.6 to 26.3 minutes, the
-model runs at 6.5 to 8.4 and the sampler runs at 0.5 to 1.5, each bench
-about a fifth slower than in the run of commit acdd854. The budget is met
-in one of the five green clean-clone runs.
+model runs at 6.5 to 8.4 and the sampler runs at 0.5 to 1.5. The tdc and
+model runs each took about a fifth longer than in the run of commit
+acdd854. The budget is met in one of the five green clean-clone runs.
 
 The run of commit 94de8d4 took 40.4 minutes and 251.5 CPU minutes. There
 the model bench's nominal run at typical (bank_map row), listed after
